@@ -1,0 +1,37 @@
+* NOWEL bench environment: chip reference, master bias and host LDO
+
+* VREF through its 1 kohm source resistance, IBIAS from a kit PMOS mirror
+.subckt bench_refs PVIN VSS VREF IBIAS
+Vref vref_src VSS 0.5
+Rref vref_src VREF 1k
+Iref pgate VSS 1u
+XMPD pgate pgate PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPO IBIAS pgate PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* Host LDO error amplifier holding OUT at vdd - dropout. It is a single
+* transconductor whose pole is set by its output resistance and the pass gate
+* (about 130 pF), limited to VSS..PVIN and to 100 uA. OUT carries 1 nF with
+* 100 ohm in series, so the host loop has a zero near 1.6 MHz.
+.subckt host_ldo PVIN CTRL OUT VSS dropout=0.4 gm=2m rout=500k
+Bgm PVIN CTRL I = min(1e-4, max(-1e-4, {gm} * (V(OUT) - {vdd} + {dropout})))
++ * (V(OUT) - {vdd} + {dropout} > 0 ? min(1, max(0, (V(PVIN) - V(CTRL)) / 0.05)) : min(1, max(0, V(CTRL) / 0.05)))
+Vmid mid VSS 1.1
+Rout CTRL mid {rout}
+Cout OUT cesr 1n
+Resr cesr VSS 100
+.ends
+
+* The macro in its chip environment. Its VSS is brought out as VSSD so that a
+* bench reads the detector current through its own 0 V source.
+.subckt nowel_env PVIN VSSD OUT PD FLAG_VALID FLAG dropout=0.4
+xrefs PVIN 0 vref ibias bench_refs
+xhost PVIN ctrl OUT 0 host_ldo dropout={dropout}
+xdut PVIN VSSD ctrl OUT vref ibias PD FLAG_VALID FLAG nowel
+.ends
+
+* FLAG_VALID held high by a kit inverter, for benches that run awake
+.subckt valid_high PVIN FLAG_VALID
+XMVP FLAG_VALID 0 PVIN PVIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVN FLAG_VALID 0 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends

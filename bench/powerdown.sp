@@ -1,0 +1,25 @@
+* NOWEL power-down bench: detector current with PD high, pass array excluded
+.include ../cir/nowel.spice
+.include env.inc
+
+* The pass array's current goes to OUT and the load, never to VSS, so the
+* macro's VSS current is the detector's own.
+Vpvin pvin 0 {vdd}
+Vvss vssd 0 0
+Vpd pd 0 PWL(0 0 1u 0 1.002u {vdd})
+Vvalid flag_valid 0 0
+xenv pvin vssd out pd flag_valid flag nowel_env dropout=0.4
+Cflag flag 0 10f
+
+Vload out load 0
+Iload load 0 2.5m
+
+.control
+set num_threads=1
+save i(vvss) i(vpvin) v(flag)
+tran 10n 8u 0 10n
+meas tran i_vss avg i(vvss) from=5u to=8u
+let ipd_ua = i_vss * 1e6
+print ipd_ua
+.endc
+.end

@@ -1,0 +1,39 @@
+* NOWEL quiet bench: detector supply current with the load just below its trip
+.include ../cir/nowel.spice
+.include env.inc
+
+.param i_start=2.5m i_stop=7.5m
+Vpvin pvin 0 {vdd}
+Vvss vssd 0 0
+Vpd pd 0 0
+xvalid pvin flag_valid valid_high
+xenv pvin vssd out pd flag_valid flag nowel_env dropout={dropout}
+Cflag flag 0 10f
+
+Vload out load 0
+Iload load 0 PWL(0 {i_start} 2u {i_start} 7u {i_stop} 20u {i_stop})
+
+.control
+set num_threads=1
+save v(pvin) v(flag) i(vload) i(vvss)
+
+* trip on a 1 mA/us ramp
+tran 5n 7u 0 5n
+let half = v(pvin)[0] / 2
+meas tran t_trip when v(flag)=$&half rise=1
+meas tran i_trip find i(vload) at=t_trip
+
+* hold 2 % below it, where the comparator sits at its decision edge
+let i_hold = 0.98 * i_trip
+set trip_value = $&i_trip
+alterparam i_start = $&i_hold
+alterparam i_stop = $&i_hold
+reset
+tran 5n 8u 0 5n
+meas tran flag_max max v(flag) from=4u to=8u
+meas tran i_vss avg i(vvss) from=4u to=8u
+let idd_ua = i_vss * 1e6
+let trip_ma = $trip_value * 1000
+print trip_ma idd_ua flag_max
+.endc
+.end

@@ -1,0 +1,72 @@
+Design failures
+===============
+
+Each entry is a failure met while building NOWEL, with its cause and the fix
+that is now in the design. The runs named are ``signoff sim`` runs of the
+bench at the corner given.
+
+Trip 19 % high: mirror fingers in triode
+----------------------------------------
+
+The first core tripped at 5.95 mA at tt (trip bench, ideal 1 uA reference in
+place of the V/I converter). Below the threshold the sense unit cannot carry
+I_REF, so SNS fell to about 30 mV and all thirteen fingers went into triode.
+As the load rose, SNS recovered, the finger drains moved by 0.4 V, and their
+gate-drain charge on the mirror's 10 pF of gate pulled the shared gate line
+for several hundred nanoseconds. The mirror delivered up to 17 % more than
+5 uA while SNS crossed OUT.
+
+We added a native follower (``XMCL`` in ``nowel_mirror``) from PVIN to SNS
+with its gate on NCAS. It holds SNS near NCAS - 0.15 V while the load is
+below the threshold, so every finger stays saturated, and it is off at the
+decision point where SNS equals OUT, which is above 1 V at every corner. The
+cascodes were also made smaller (W 1 L 0.5) to take capacitance off NCAS.
+The trip moved to 5.19 mA.
+
+Trip lag of 130 ns on the sense node
+------------------------------------
+
+With the floor in place the trip still sat 3.7 % high and the release came out
+at 12.3 % and 14.5 % (limit 12 %). The sense node has about 70 fF on it and
+rises at up to 2.5 V/us near the crossing, so its charging current alone is
+3 % of I_REF. The architecture's fall-back was applied: a 200 kohm
+``res_high_po`` from SNS to OUT through a PMOS switch that opens in
+power-down. It carries no current at the decision point, lowers the node's
+time constant to about 15 ns, and still gives 10 mV of comparator input per
+1 % of trip. The trip moved to 5.07 mA and the release to 9.6 % and 9.9 %.
+
+Power-down current at ff_hot from minimum-length logic
+------------------------------------------------------
+
+The power-down bench read 0.79 uA at ff_hot besides the reference, most of it
+from the L 0.15 inverters and NAND of the comparator and the PD inverter,
+whose off-state leakage at 125 C and the ff corner is about 0.2 uA each. All
+static logic in the macro now uses L 0.5, which brought the leakage of those
+gates to a few nanoamps.
+
+Sequencer co-simulation reported a time reversal
+-------------------------------------------------
+
+The wake bench failed with ``time reversal in Icarus Shim VPI`` whenever the
+analog solver rejected a step that had already been passed to Icarus. The
+shim reports a step back longer than one tick of the simulation precision,
+which was 1 ps. The sequencer's RTL now sets a timescale of 1 ns / 1 ns; it
+needs no finer resolution at 2 MHz, and the rejected steps near the flag
+edges are shorter than 1 ns.
+
+The co-simulated sequencer also does not survive an ngspice ``reset`` or a
+``stop`` and ``resume``, so the wake bench cannot measure the trip in one
+analysis and wake up in a second. It runs as one transient in which a bench
+latch freezes the ramp value at the first FLAG edge and then sets the load and
+the power-down pulse from it.
+
+Sense resistor switch off at ss_cold
+------------------------------------
+
+At ss_cold and 0.6 V dropout the trip moved to 5.27 mA and the release to
+14.5 %. OUT sits at 1.02 V there, and the switch in series with the 200 kohm
+SNS resistor, a plain ``pfet_01v8`` with its gate at VSS, had only 1.02 V of
+Vsg against a threshold of about 1.1 V. With the resistor open the comparator
+was driven from SNS near the floor, 0.47 V below OUT, and took 200 ns to come
+out of saturation. The switch is now a ``pfet_01v8_lvt``; the trip is 5.08 mA
+and the release 10.1 % there.
