@@ -9,13 +9,14 @@ XMPD pgate pgate PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.
 XMPO IBIAS pgate PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* Host LDO error amplifier holding OUT at vdd - dropout. It is a single
-* transconductor whose pole is set by its output resistance and the pass gate
-* (about 130 pF), limited to VSS..PVIN and to 100 uA. OUT carries 1 nF with
-* 100 ohm in series, so the host loop has a zero near 1.6 MHz.
-.subckt host_ldo PVIN CTRL OUT VSS dropout=0.4 gm=2m rout=500k
-Bgm PVIN CTRL I = min(1e-4, max(-1e-4, {gm} * (V(OUT) - {vdd} + {dropout})))
-+ * (V(OUT) - {vdd} + {dropout} > 0 ? min(1, max(0, (V(PVIN) - V(CTRL)) / 0.05)) : min(1, max(0, V(CTRL) / 0.05)))
+* Host LDO error amplifier holding OUT at vdd - dropout, sensed at SENSE (tied to
+* OUT but for the loop bench). It is a single transconductor whose pole is set by
+* its output resistance and the pass gate (about 130 pF), limited to VSS..PVIN and
+* to 100 uA. OUT carries 1 nF with 100 ohm in series, so the host loop has a zero
+* near 1.6 MHz.
+.subckt host_ldo PVIN CTRL OUT SENSE VSS dropout=0.4 gm=2m rout=500k
+Bgm PVIN CTRL I = min(1e-4, max(-1e-4, {gm} * (V(SENSE) - {vdd} + {dropout})))
++ * (V(SENSE) - {vdd} + {dropout} > 0 ? min(1, max(0, (V(PVIN) - V(CTRL)) / 0.05)) : min(1, max(0, V(CTRL) / 0.05)))
 Vmid mid VSS 1.1
 Rout CTRL mid {rout}
 Cout OUT cesr 1n
@@ -26,7 +27,7 @@ Resr cesr VSS 100
 * bench reads the detector current through its own 0 V source.
 .subckt nowel_env PVIN VSSD OUT PD FLAG_VALID FLAG dropout=0.4
 xrefs PVIN 0 vref ibias bench_refs
-xhost PVIN ctrl OUT 0 host_ldo dropout={dropout}
+xhost PVIN ctrl OUT OUT 0 host_ldo dropout={dropout}
 xdut PVIN VSSD ctrl OUT vref ibias PD FLAG_VALID FLAG nowel
 .ends
 

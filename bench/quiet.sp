@@ -23,8 +23,8 @@ let half = v(pvin)[0] / 2
 meas tran t_trip when v(flag)=$&half rise=1
 meas tran i_trip find i(vload) at=t_trip
 
-* hold 2 % below it, where the comparator sits at its decision edge
-let i_hold = 0.98 * i_trip
+* hold 5 % below it, so FLAG stays low with the comparator near its decision
+let i_hold = 0.95 * i_trip
 set trip_value = $&i_trip
 alterparam i_start = $&i_hold
 alterparam i_stop = $&i_hold

@@ -14,9 +14,13 @@ XMCNC NCAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.
 XMCFG FGATE PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMCII IIN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* PMOS gate lines and the comparator's inner output to PVIN
+* Fold mirror gate to VSS, not PVIN. It is also the native follower's drain, and
+* the follower conducts at 0 V gate, so a clamp to PVIN fed the ladder 0.43 uA at
+* ff_hot. With FOLD low and PCAS high both fold cascodes are off.
+XMCFO FOLD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* PMOS bias lines and the comparator's inner output to PVIN
 XMCBP BP PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMCPC PCAS PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMCFO FOLD PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMCCS CSOUT PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends
