@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and worked only from the specification and the plan. The table keeps each
+finding with its failing case, severity, fix and the test or run that covers
+it. Figures are from the whole sign-off run recorded in the README (schematic
+transistors, five corners, both dropouts).
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Release at ss_hot and 0.6 V dropout. The lag between the load crossing
+       the threshold and the finger switching acts on both ramp edges, and the
+       planned 300 ns of lag gave 12 to 21 % against the 12 % limit.
+     - serious
+     - Total lag of 70 ns or less. C_SNS kept small, the finger switched at its
+       cascode gate, a small comparator pair, and a 200 kohm resistor from SNS
+       to OUT that takes the node's time constant to about 15 ns.
+     - ``release`` at every corner and dropout: 9.4 to 10.9 %.
+   * - 2
+     - V/I at tt and ff. A follower needing VREF + Vgs above the OTA's output
+       ceiling drives the OTA into triode, and the ladder settles below VREF.
+     - serious
+     - Native ``nfet_03v3_nvt`` follower, whose gate sits 0.42 to 0.67 V above
+       VSS. Power-down clamps the fold mirror, since the native device conducts
+       at 0 V gate.
+     - ``trip`` and ``startup`` at every corner; the loop bench prints the
+       ladder voltage against VREF: -0.03 to +0.66 mV.
+   * - 3
+     - Comparator at 0.2 V dropout. The first stage cannot fall below its tail
+       node, so a plain inverter after it misreads the level and draws
+       crossbar current just below the trip.
+     - moderate
+     - ``pfet_01v8_lvt`` common-source stage matched to the mirror load, over a
+       0.5 uA sink, then an inverter.
+     - ``trip`` at 0.2 V dropout; ``quiet``: 13.5 uA at tt.
+   * - 4
+     - Host LDO model with 60 dB and 5 MHz into 1 nF rings at every kink of
+       the ramp, with 1 to 3 degrees of margin.
+     - moderate
+     - 100 ohm in series with the 1 nF. The loop bench prints the host loop's
+       margin at 0.5, 5 and 7.5 mA.
+     - ``loop.host_pm_deg``: 66 degrees or more at every corner.
+   * - 5
+     - Fold mirror at ff_cold. Without a cascode its output sees 0.6 V more
+       Vsd than its diode and adds 2 to 3 % to I_REF.
+     - moderate
+     - Low-voltage cascode on the fold mirror.
+     - ``trip`` at ff_cold: 5.92 mA. The ladder current reaches IOUT within
+       0.32 % at every corner and at both supply ends.
+   * - 6
+     - Wake-up with the load inside the hysteresis band (0.96 of the trip).
+       If FLAG_RAW switched the finger during the blank, I_REF would settle at
+       12/13 and the load would stay flagged.
+     - serious
+     - The finger is switched by FLAG, which is FLAG_RAW gated by FLAG_VALID in
+       transistors, so the blank runs with all thirteen fingers on.
+     - ``wake_correct`` at load_ratio 0.5, 0.96 and 1.5: no wrong sample at
+       any corner.
+   * - 7
+     - Blank too short. FLAG_VALID at 7.5 to 8.5 us left no room for I_REF
+       settling as late as 8 us.
+     - moderate
+     - Two-flop synchroniser, then 16 counted clocks (8.5 to 9.0 us); the
+       start-up limit is 7 us.
+     - ``startup``: 2.1 to 2.8 us. ``wake_time``: 8.56 to 8.92 us.
+   * - 8
+     - Short bench. An unlimited host amplifier restores OUT under a 1 ohm
+       short, so the row would pass without OUT collapsing.
+     - moderate
+     - Host limited to VSS..PVIN and 100 uA; the short is applied from no load
+       and from 2.5 mA.
+     - ``short``: 0.23 us or less.
+   * - 9
+     - Power-up with PD low. Without a reset the counter and FLAG_VALID start
+       unknown, and FLAG can follow FLAG_RAW at once.
+     - moderate
+     - Active-low power-on reset rst_n joined with pd into the asynchronous
+       clear of every flop.
+     - ``seq_reset`` and ``seq_bench``, not built yet (listed as pending).
+   * - 10
+     - Threshold budget at ff_cold. Error terms multiply, the lag was
+       underestimated, and two systematic terms were left out.
+     - serious
+     - Compounded budget, mirror of 78 equal units, ladder body at W 0.35.
+     - ``trip_mismatch`` at ff_cold: mean + 3 sigma 6.43 mA against 6.75.
+   * - 11
+     - CPU. 600 mismatch runs if ``trip_spread`` drew its own samples.
+     - moderate
+     - Rows with the same bench and conditions share their runs. Faults are
+       aimed at short rows.
+     - The whole sign-off run takes about 2 minutes on 8 cores (README).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trip and model rows can pass without the extracted core ever being
+       simulated. Layout capacitance on SNS or resistance in the sense source
+       can move the trip outside 3.25 to 6.75 mA while the schematic passes.
+     - serious
+     - Not built yet. When ``nowel_core`` is drawn it gets its own signoff
+       configuration of kind analog, whose ``trip``, ``trip_mismatch`` and
+       ``model_agreement`` rows run on the extracted netlist at every corner and
+       both dropouts, with DRC and LVS clean.
+     - Listed as ``extracted_core_rows`` in ``signoff/pending``.
