@@ -13,6 +13,10 @@ Cflag flag 0 10f
 Vload out load 0
 Iload load 0 PWL(0 2.5m 3u 2.5m 8u 7.5m)
 
+* The awake operating point does not converge at the default gmin at several
+* corners and falls back to a transient op; 1e-10 S settles it directly.
+.option gmin=1e-10
+
 .control
 set num_threads=1
 save v(pvin) v(flag) i(vload)

@@ -16,6 +16,10 @@ Vshort gshort 0 PWL(0 0 3u 0 3.002u 1)
 Sshort out 0 gshort 0 short_switch
 .model short_switch sw vt=0.5 vh=0 ron=1 roff=1g
 
+* The awake operating point does not converge at the default gmin at several
+* corners and falls back to a transient op; 1e-10 S settles it directly.
+.option gmin=1e-10
+
 .control
 set num_threads=1
 save v(pvin) v(flag) v(out)

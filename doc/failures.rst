@@ -70,3 +70,15 @@ Vsg against a threshold of about 1.1 V. With the resistor open the comparator
 was driven from SNS near the floor, 0.47 V below OUT, and took 200 ns to come
 out of saturation. The switch is now a ``pfet_01v8_lvt``; the trip is 5.08 mA
 and the release 10.1 % there.
+
+Awake operating point fell back to a transient op
+--------------------------------------------------
+
+The trip, quiet, short and ripple benches start awake with the host loop
+closed, and at several corners (ff_cold among them) neither gmin nor source
+stepping found the operating point, so ngspice fell back to a transient one.
+The result was sane, but such a start can leave a node unsettled. The same
+circuit converged with the host replaced by fixed sources, and it converges
+directly with gmin raised to 1e-10 S, which those four benches now set. The
+power-down bench keeps the default, because a larger gmin adds leakage to the
+figure it measures.

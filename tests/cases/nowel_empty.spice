@@ -1,0 +1,1 @@
+* nowel left out

@@ -1,0 +1,38 @@
+* Behavioral stand-in for the nowel macro, set by the stub_* parameters of the deck
+.subckt nowel PVIN VSS CTRL OUT VREF IBIAS PD FLAG_VALID FLAG
+
+* Pass device
+* A conductance set by CTRL, so the host amplifier regulates OUT and a short at OUT raises the
+* current at once. The gate capacitance is about that of the real array, for the host loop.
+Bpass PVIN OUT I = 0.002 * ln(1 + exp(min(max(V(PVIN, CTRL) - 0.45, -1), 2) / 0.02)) * V(PVIN, OUT)
+Cgate PVIN CTRL 130p
+
+* Delivered current in mA
+Bsense sense VSS V = 2 * ln(1 + exp(min(max(V(PVIN, CTRL) - 0.45, -1), 2) / 0.02)) * V(PVIN, OUT)
+
+* Trip latch
+* It is held clear at the operating point, because the feedback makes it bistable there.
+Blatch latch VSS V = time > 0 && (V(sense) > {stub_trip_ma}
++ || (V(latch_d) > 0.5 && V(sense) > {stub_trip_ma} * (1 - {stub_release_pct} / 100))) ? 1 : 0
+Rlatch latch latch_d 1k
+Clatch latch_d VSS 1p
+
+* Gating and polarity (stub_flag 1 normal, -1 inverted, 0 held low)
+Braw raw VSS V = (V(FLAG_VALID, VSS) > V(PVIN, VSS) / 2 ? 1 : 0)
++ * ({stub_flag} > 0 ? V(latch) : {stub_flag} < 0 ? 1 - V(latch) : 0)
+
+* FLAG delay
+* A matched lossless line delays FLAG by exactly stub_delay_us and halves its level.
+Rsend raw send 100
+Tdelay send VSS receive VSS Z0=100 TD={stub_delay_us * 1u}
+Rreceive receive VSS 100
+Bflag FLAG VSS V = 2 * V(PVIN, VSS) * V(receive)
+
+* Supply current, awake and in power-down
+Bsupply PVIN VSS I = 1u * (V(PD, VSS) > V(PVIN, VSS) / 2 ? {stub_ipd_ua}
++ : {stub_idd_ua} + {stub_idd_ua_per_ma} * V(sense))
+
+* Stall
+* After stub_stall_us this loop has no solution, so the transient stops early.
+Bstall stall VSS V = time > {stub_stall_us * 1u} ? (V(stall) > 0.5 ? 0 : 1) : 0
+.ends
