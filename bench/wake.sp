@@ -46,7 +46,11 @@ let half = v(pvin)[0] / 2
 set half_value = $&half
 let last = length(time) - 1
 let trip_ma = v(held)[last]
-let t_pd_fall = (v(t_latch)[last] + 3.6) * 1e-6
+
+* Both figures rest on the latch edge, so a run in which FLAG never rose gives
+* neither of them.
+meas tran t_latched when v(latch)=0.5 rise=1
+let t_pd_fall = t_latched + 3.6u
 meas tran t_valid when v(flag_valid)=$half_value rise=1 from=$&t_pd_fall
 let valid_us = (t_valid - t_pd_fall) * 1e6
 print trip_ma valid_us

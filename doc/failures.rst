@@ -82,3 +82,12 @@ circuit converged with the host replaced by fixed sources, and it converges
 directly with gmin raised to 1e-10 S, which those four benches now set. The
 power-down bench keeps the default, because a larger gmin adds leakage to the
 figure it measures.
+
+Wake bench counted no wrong flags when FLAG never rose
+-------------------------------------------------------
+
+With a stand-in macro whose FLAG never rises, the wake bench still printed
+``wrong_flags = 0``. Its trip latch never fired, so PD was never raised and the
+counting window began after the end of the transient. Both wake figures now
+rest on a measure of the latch edge, so such a run gives no figure at all. The
+case is kept in ``tests/test_benches.py``.

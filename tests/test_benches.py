@@ -1,0 +1,199 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from typing import NamedTuple
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
+CASES = ROOT / "tests" / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not KIT.is_dir(),
+                                reason="needs ngspice and the sky130A kit under $PDK_ROOT")
+
+# Parameters of the bench header, as signoff sets them
+BENCH_PARAMETERS = {"vdd": 1.8, "dropout": 0.2, "iload_ma": 0.0, "load_ratio": 1.5}
+
+# Stand-in macro of tests/cases/nowel_stub.spice
+STUB = {"trip_ma": 4.0, "release_pct": 10.0, "delay_us": 0.001, "flag": 1,
+        "idd_ua": 12.0, "idd_ua_per_ma": 0.0, "ipd_ua": 0.3, "stall_us": 1000.0}
+
+
+class Run(NamedTuple):
+    figures: dict
+    log: str
+    status: int
+
+
+def simulate(folder, deck, macro="nowel_stub.spice", bench=None, root=None, **stub):
+    for name in ("bench", "cir"):
+        (folder / name).mkdir()
+    for name in ("env.inc", "seq_cosim.inc"):
+        shutil.copy(BENCH / name, folder / "bench" / name)
+    shutil.copy(CASES / macro, folder / "cir" / "nowel.spice")
+
+    # ngspice hands the sequencer path on as "$root/...", relative to the working folder
+    if root is not None:
+        (folder / "bench" / "$root").symlink_to(root)
+
+    parameters = {**BENCH_PARAMETERS, **(bench or {})}
+    parameters.update({f"stub_{name}": value for name, value in {**STUB, **stub}.items()})
+    header = (CASES / "gmid_header_tt.spice").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    header += "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    (folder / "bench" / deck).write_text(header + (BENCH / deck).read_text())
+
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder / "bench",
+                            capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return Run(figures, result.stdout + result.stderr, result.returncode)
+
+
+@pytest.fixture(scope="session")
+def sequencer(tmp_path_factory):
+    for tool in ("make", "iverilog"):
+        if shutil.which(tool) is None:
+            pytest.skip(f"the wake bench needs {tool} to build the sequencer")
+    root = tmp_path_factory.mktemp("sequencer")
+    subprocess.run(["make", "-s", "-C", str(ROOT), "seq", f"BUILD={root / 'build'}"],
+                   check=True, capture_output=True, text=True)
+    return root
+
+
+def wake_time_us(trip_ma, delay_us):
+    # The wake bench ramps the load at 1 mA/us from 2.5 mA at 10.5 us and releases PD 3.6 us
+    # after FLAG rises. FLAG_VALID then rises 17 clock periods (8.5 us) after the first rising
+    # clock edge that follows the release, with edges at 0.25 us + k * 0.5 us.
+    release = 10.5 + (trip_ma - 2.5) + delay_us + 3.6
+    edge = 0.25 + 0.5 * math.ceil((release - 0.25) / 0.5)
+    return edge - release + 8.5
+
+
+def near(figures, name, expected, tolerance):
+    return name in figures and abs(figures[name] - expected) <= tolerance
+
+
+# Trip and release
+
+@pytest.mark.parametrize("trip_ma, release_pct", [(4.0, 10.0), (6.0, 5.0)])
+def test_trip_and_release(tmp_path, trip_ma, release_pct):
+    figures = simulate(tmp_path, "trip.sp", trip_ma=trip_ma, release_pct=release_pct).figures
+
+    assert figures["trip_ma"] == pytest.approx(trip_ma, abs=0.1)
+    assert figures["release_pct"] == pytest.approx(release_pct, rel=0.2)
+
+
+def test_trip_inverted_flag(tmp_path):
+    figures = simulate(tmp_path, "trip.sp", flag=-1).figures
+
+    assert not near(figures, "trip_ma", 4.0, 0.1)
+    assert not near(figures, "release_pct", 10.0, 2.0)
+
+
+# Short at OUT
+
+def test_short_flag_delay(tmp_path):
+    # With 2.5 mA drawn before the short, the stub current steps past its trip as OUT falls,
+    # so FLAG rises after the stub's own delay alone.
+    figures = simulate(tmp_path, "short.sp", bench={"iload_ma": 2.5}, delay_us=0.5).figures
+
+    assert figures["flag_us"] == pytest.approx(0.5, abs=0.02)
+    assert figures["flag_before"] < 0.1
+
+
+def test_short_inverted_flag(tmp_path):
+    figures = simulate(tmp_path, "short.sp", bench={"iload_ma": 2.5}, delay_us=0.5, flag=-1).figures
+
+    assert not near(figures, "flag_us", 0.5, 0.1)
+
+
+# Supply current
+
+def test_quiet_supply_current(tmp_path):
+    # The stub draws 12 uA plus 2 uA per mA delivered, so the hold at 95 % of the trip
+    # reads 12 + 2 * 0.95 * 4 = 19.6 uA, and a hold at any other load reads otherwise.
+    figures = simulate(tmp_path, "quiet.sp", idd_ua=12.0, idd_ua_per_ma=2.0).figures
+
+    assert figures["trip_ma"] == pytest.approx(4.0, abs=0.1)
+    assert figures["idd_ua"] == pytest.approx(12.0 + 2.0 * 0.95 * figures["trip_ma"], abs=0.2)
+    assert figures["flag_max"] < 0.1
+
+
+def test_powerdown_current(tmp_path):
+    figures = simulate(tmp_path, "powerdown.sp", idd_ua=12.0, ipd_ua=0.3).figures
+
+    assert figures["ipd_ua"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_powerdown_stopped_transient_fails(tmp_path):
+    # ngspice still prints ipd_ua, averaged over the part of the window that it reached,
+    # so the stop shows in the exit status and the log alone.
+    run = simulate(tmp_path, "powerdown.sp", stall_us=6.0)
+
+    assert "Timestep too small" in run.log
+    assert run.status != 0
+
+
+# Missing or broken macro
+
+@pytest.mark.parametrize("deck, bench, names", [
+    ("trip.sp", {}, ["trip_ma", "release_pct"]),
+    ("short.sp", {"iload_ma": 2.5}, ["flag_us"]),
+    ("quiet.sp", {}, ["trip_ma", "idd_ua"]),
+])
+def test_flag_never_rising_gives_no_figure(tmp_path, deck, bench, names):
+    figures = simulate(tmp_path, deck, bench=bench, flag=0).figures
+
+    for name in names:
+        assert name not in figures
+
+
+@pytest.mark.parametrize("deck", ["trip.sp", "short.sp", "quiet.sp", "powerdown.sp"])
+def test_missing_macro_fails(tmp_path, deck):
+    run = simulate(tmp_path, deck, macro="nowel_empty.spice")
+
+    assert "unknown subckt" in run.log
+    assert run.figures == {}
+
+
+# Wake from power-down
+
+@pytest.mark.parametrize("trip_ma, load_ratio", [(4.0, 0.5), (4.3, 1.5)])
+def test_wake_time(tmp_path, sequencer, trip_ma, load_ratio):
+    figures = simulate(tmp_path, "wake.sp", bench={"load_ratio": load_ratio}, root=sequencer,
+                       trip_ma=trip_ma).figures
+
+    assert figures["valid_us"] == pytest.approx(wake_time_us(trip_ma, STUB["delay_us"]), abs=0.02)
+    assert figures["wrong_flags"] == 0
+
+
+def test_wake_late_flag_counted(tmp_path, sequencer):
+    # FLAG follows FLAG_VALID 100 ns late, which is 20 samples of 5 ns
+    figures = simulate(tmp_path, "wake.sp", bench={"load_ratio": 1.5}, root=sequencer,
+                       delay_us=0.1).figures
+
+    assert figures["wrong_flags"] == pytest.approx(20, abs=2)
+
+
+def test_wake_inverted_flag(tmp_path, sequencer):
+    figures = simulate(tmp_path, "wake.sp", bench={"load_ratio": 0.5}, root=sequencer, flag=-1).figures
+
+    assert figures["wrong_flags"] > 100
+
+
+@pytest.fixture(scope="module")
+def wake_without_flag(tmp_path_factory, sequencer):
+    return simulate(tmp_path_factory.mktemp("wake"), "wake.sp", bench={"load_ratio": 1.5},
+                    root=sequencer, flag=0).figures
+
+
+def test_wake_flag_never_rising_gives_no_wake_time(wake_without_flag):
+    assert "valid_us" not in wake_without_flag
+
+
+def test_wake_flag_never_rising_gives_no_sample_count(wake_without_flag):
+    assert "wrong_flags" not in wake_without_flag
