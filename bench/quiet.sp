@@ -2,7 +2,7 @@
 .include ../cir/nowel.spice
 .include env.inc
 
-.param i_start=2.5m i_stop=7.5m
+.param i_start=2.5m i_stop=7.5m t_reach=7u
 Vpvin pvin 0 {vdd}
 Vvss vssd 0 0
 Vpd pd 0 0
@@ -11,7 +11,7 @@ xenv pvin vssd out pd flag_valid flag nowel_env dropout={dropout}
 Cflag flag 0 10f
 
 Vload out load 0
-Iload load 0 PWL(0 {i_start} 2u {i_start} 7u {i_stop} 20u {i_stop})
+Iload load 0 PWL(0 {i_start} 2u {i_start} {t_reach} {i_stop} 20u {i_stop})
 
 * The awake operating point does not converge at the default gmin at several
 * corners and falls back to a transient op; 1e-10 S settles it directly.
@@ -27,15 +27,19 @@ let half = v(pvin)[0] / 2
 meas tran t_trip when v(flag)=$&half rise=1
 meas tran i_trip find i(vload) at=t_trip
 
-* hold 5 % below it, so FLAG stays low with the comparator near its decision
+* Hold 5 % below it, so FLAG stays low with the comparator near its decision.
+* The load is ramped into the hold from 2.5 mA, because an operating point taken
+* inside the hysteresis band can come out with FLAG either way.
 let i_hold = 0.95 * i_trip
 set trip_value = $&i_trip
-alterparam i_start = $&i_hold
+let t_hold = 2u + (i_hold - 2.5m) * 1e-3
+alterparam i_start = 2.5m
 alterparam i_stop = $&i_hold
+alterparam t_reach = $&t_hold
 reset
-tran 5n 8u 0 5n
-meas tran flag_max max v(flag) from=4u to=8u
-meas tran i_vss avg i(vvss) from=4u to=8u
+tran 5n 9u 0 5n
+meas tran flag_max max v(flag) from=6u to=9u
+meas tran i_vss avg i(vvss) from=6u to=9u
 let idd_ua = i_vss * 1e6
 let trip_ma = $trip_value * 1000
 print trip_ma idd_ua flag_max

@@ -3,25 +3,27 @@
 
 * SNS to OUT resistor: 200 kohm takes the sense node's time constant from about
 * 150 ns to 15 ns. It carries nothing at the decision point (SNS = OUT), and gives
-* 10 mV of input per 1 % of trip. Opened in power-down by an lvt switch, since a
-* plain pfet_01v8 is off with OUT at 1.02 V at ss_cold.
+* 10 mV of input per 1 % of trip, so the comparator offset (about 7 mV sigma)
+* reaches the trip at 0.7 % sigma. Opened in power-down by an lvt switch, since a
+* plain pfet_01v8 is off with OUT at 1.02 V at ss_cold. L 2 keeps its off leakage
+* at ff_hot to a few nA (L 0.5 leaked 0.11 uA from the sense unit into OUT).
 XRS SNS RSW VSS sky130_fd_pr__res_high_po_0p35 l=200
-XMRS RSW PD OUT PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS RSW PD OUT PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 1 uA a side; W 2 L 1 keeps C_SNS near 10 fF, 3.5 mV sigma offset is 0.1 % of trip
+* input pair, 1.5 uA a side; W 2 L 1 keeps C_SNS near 10 fF
 XMN1 D1 SNS TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 D2 OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, two BN units for 2 uA
-XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, three BN units for 3 uA, which keeps the trip lag near 70 ns at ss_hot
+XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lvt mirror load: its Vsg of about 0.5 V keeps the pair saturated with the input 0.2 V below PVIN
 XMP1 D1 D1 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 D2 D1 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* common-source stage matched to the load, over a long 0.5 uA sink
+* common-source stage matched to the load, over a 1 uA sink that slews the trip edge
 XMCS CSOUT D2 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSK CSOUT BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSK CSOUT BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FLAG_RAW
 XMIP RAW CSOUT PVIN PVIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

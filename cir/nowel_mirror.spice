@@ -38,8 +38,9 @@ XMC13 SNS FG13 DB13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=5 mult=5 ad=0.29 as=
 * SNS floor. Below the threshold the sense unit cannot carry I_REF, and without
 * this native follower SNS falls to VSS, every finger drops into triode, and the
 * mirror's 10 pF of gate is kicked as SNS recovers, which moved the trip by 20 %.
-* Its gate is the mirror gate, so it holds SNS 0.1 to 0.3 V above that, and it is
-* 0.4 V or more into cut-off at the decision point (SNS = OUT > 1 V).
+* Its gate is the mirror gate, so with the load at zero it holds SNS at 0.44 to
+* 0.49 V, which keeps every finger cascode 0.27 V or more above its source. At the
+* decision point (SNS = OUT > 1 V) it is 0.4 V or more into cut-off.
 XMCL PVIN IIN SNS VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * finger 13 cascode gate: NCAS while FLAG is low, VSS while FLAG is high

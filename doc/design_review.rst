@@ -124,3 +124,65 @@ Second review of the plan
        ``model_agreement`` rows run on the extracted netlist at every corner and
        both dropouts, with DRC and LVS clean.
      - Listed as ``extracted_core_rows`` in ``signoff/pending``.
+
+Review of the changes made in the first cut
+-------------------------------------------
+
+The first transistor cut changed the plan in eight places: a native SNS floor
+follower on the mirror gate, the 200 kohm SNS-to-OUT resistor with its
+switch, small mirror cascodes, the fold mirror gate clamped to VSS in
+power-down, L 0.5 logic, and the comparator and V/I sizes. A reviewer who
+had no part in them worked from the specification, the plan and a written
+list of the changes, with single-device ngspice runs of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trip lag at ss_hot and 0.6 V dropout. With 2 uA in the comparator tail
+       and a 0.5 uA common-source sink, the lag was 92 ns and, with 15 fF of
+       wiring on the two inner outputs, 127 ns, which gave 11.9 % release
+       against the 12 % limit.
+     - moderate
+     - Comparator tail raised to 3 uA and the common-source sink to 1 uA,
+       about 1.5 uA more in all. A 4 uA tail with a 2 uA sink gained only
+       0.2 % more release margin for 2 uA more current.
+     - ``release`` at ss_hot: 10.6 % at 0.6 V dropout. To be measured again
+       on the extracted core.
+   * - 2
+     - The plan's threshold budget takes the comparator offset through the
+       sense unit's output resistance (0.4 %). With the SNS resistor it
+       reaches the trip at 10 mV per 1 %, and the pair with its lvt load has
+       about 7 mV sigma, 2.1 % at 3 sigma.
+     - minor
+     - None needed in the circuit. The other mismatch terms came in below
+       their budget, so the quadrature total at ff_cold stays at 8.4 %. The
+       Python model must use this offset term.
+     - ``trip_mismatch`` at ff_cold.
+   * - 3
+     - The SNS resistor switch, a ``pfet_01v8_lvt`` W 1 L 0.5, leaks 0.11 uA
+       at ff_hot in power-down from the sense unit into OUT, a current that
+       the VSS pin does not see.
+     - minor
+     - Switch length raised to 2 um (a few nA). The power-down bench now adds
+       the switch current to the VSS current.
+     - ``powerdown`` at ff_hot.
+   * - 4
+     - The change list said the SNS floor sits 0.1 to 0.3 V above the mirror
+       gate. At 5 uA it sits at 0.44 to 0.49 V, up to 0.18 V below it.
+     - minor
+     - Wording corrected in ``nowel_mirror``. The finger cascodes keep
+       0.27 V or more at no load, so the floor still does its job.
+     - ``trip`` at every corner.
+
+Checked and found sound in the same review: the ladder's value at each
+corner, the SNS resistor's spread, the floor follower's current at the
+decision point (under 7 pA), the V/I loop margin and headroom at ss_cold,
+power-down leakage with FOLD clamped to VSS, the short to ground, and the
+1 ns co-simulation precision (by reasoning only).

@@ -21,7 +21,8 @@ BENCH_PARAMETERS = {"vdd": 1.8, "dropout": 0.2, "iload_ma": 0.0, "load_ratio": 1
 
 # Stand-in macro of tests/cases/nowel_stub.spice
 STUB = {"trip_ma": 4.0, "release_pct": 10.0, "delay_us": 0.001, "flag": 1,
-        "idd_ua": 12.0, "idd_ua_per_ma": 0.0, "ipd_ua": 0.3, "stall_us": 1000.0}
+        "idd_ua": 12.0, "idd_ua_per_ma": 0.0, "ipd_ua": 0.3, "stall_us": 1000.0,
+        "switch_ua": 0.0}
 
 
 class Run(NamedTuple):
@@ -124,9 +125,10 @@ def test_quiet_supply_current(tmp_path):
 
 
 def test_powerdown_current(tmp_path):
-    figures = simulate(tmp_path, "powerdown.sp", idd_ua=12.0, ipd_ua=0.3).figures
+    # 0.3 uA into VSS and 0.1 uA through the SNS resistor switch into OUT
+    figures = simulate(tmp_path, "powerdown.sp", idd_ua=12.0, ipd_ua=0.3, switch_ua=0.1).figures
 
-    assert figures["ipd_ua"] == pytest.approx(0.3, abs=0.01)
+    assert figures["ipd_ua"] == pytest.approx(0.4, abs=0.01)
 
 
 def test_powerdown_stopped_transient_fails(tmp_path):
