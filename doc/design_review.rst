@@ -27,7 +27,7 @@ First review of the plan
      - Total lag of 70 ns or less. C_SNS kept small, the finger switched at its
        cascode gate, a small comparator pair, and a 200 kohm resistor from SNS
        to OUT that takes the node's time constant to about 15 ns.
-     - ``release`` at every corner and dropout: 9.4 to 10.9 %.
+     - ``release`` at every corner and dropout: 9.2 to 10.6 %.
    * - 2
      - V/I at tt and ff. A follower needing VREF + Vgs above the OTA's output
        ceiling drives the OTA into triode, and the ladder settles below VREF.
@@ -44,7 +44,7 @@ First review of the plan
      - moderate
      - ``pfet_01v8_lvt`` common-source stage matched to the mirror load, over a
        0.5 uA sink, then an inverter.
-     - ``trip`` at 0.2 V dropout; ``quiet``: 13.5 uA at tt.
+     - ``trip`` at 0.2 V dropout; ``quiet``: 15.0 uA at tt.
    * - 4
      - Host LDO model with 60 dB and 5 MHz into 1 nF rings at every kink of
        the ramp, with 1 to 3 degrees of margin.
@@ -74,7 +74,7 @@ First review of the plan
      - moderate
      - Two-flop synchroniser, then 16 counted clocks (8.5 to 9.0 us); the
        start-up limit is 7 us.
-     - ``startup``: 2.1 to 2.8 us. ``wake_time``: 8.56 to 8.92 us.
+     - ``startup``: 2.1 to 2.8 us. ``wake_time``: 8.58 to 8.93 us.
    * - 8
      - Short bench. An unlimited host amplifier restores OUT under a 1 ohm
        short, so the row would pass without OUT collapsing.
@@ -94,7 +94,7 @@ First review of the plan
        underestimated, and two systematic terms were left out.
      - serious
      - Compounded budget, mirror of 78 equal units, ladder body at W 0.35.
-     - ``trip_mismatch`` at ff_cold: mean + 3 sigma 6.43 mA against 6.75.
+     - ``trip_mismatch`` at ff_cold: mean + 3 sigma 6.42 mA against 6.75.
    * - 11
      - CPU. 600 mismatch runs if ``trip_spread`` drew its own samples.
      - moderate

@@ -3,7 +3,9 @@ Design failures
 
 Each entry is a failure met while building NOWEL, with its cause and the fix
 that is now in the design. The runs named are ``signoff sim`` runs of the
-bench at the corner given.
+bench at the corner given. The core was built before the V/I converter, and
+the first trip figures below come from runs with an ideal 1 uA reference in
+its place, as each entry says.
 
 Trip 19 % high: mirror fingers in triode
 ----------------------------------------
@@ -26,7 +28,7 @@ The trip moved to 5.19 mA.
 Trip lag of 130 ns on the sense node
 ------------------------------------
 
-With the floor in place the trip still sat 3.7 % high and the release came out
+With the floor in place (still with the ideal reference) the trip sat 3.7 % high and the release came out
 at 12.3 % and 14.5 % (limit 12 %). The sense node has about 70 fF on it and
 rises at up to 2.5 V/us near the crossing, so its charging current alone is
 3 % of I_REF. The architecture's fall-back was applied: a 200 kohm
@@ -38,7 +40,7 @@ time constant to about 15 ns, and still gives 10 mV of comparator input per
 Power-down current at ff_hot from minimum-length logic
 ------------------------------------------------------
 
-The power-down bench read 0.79 uA at ff_hot besides the reference, most of it
+The power-down bench read 0.79 uA at ff_hot besides the ideal reference, most of it
 from the L 0.15 inverters and NAND of the comparator and the PD inverter,
 whose off-state leakage at 125 C and the ff corner is about 0.2 uA each. All
 static logic in the macro now uses L 0.5, which brought the leakage of those
@@ -63,7 +65,7 @@ the power-down pulse from it.
 Sense resistor switch off at ss_cold
 ------------------------------------
 
-At ss_cold and 0.6 V dropout the trip moved to 5.27 mA and the release to
+With the ideal reference, at ss_cold and 0.6 V dropout, the trip moved to 5.27 mA and the release to
 14.5 %. OUT sits at 1.02 V there, and the switch in series with the 200 kohm
 SNS resistor, a plain ``pfet_01v8`` with its gate at VSS, had only 1.02 V of
 Vsg against a threshold of about 1.1 V. With the resistor open the comparator
