@@ -73,17 +73,22 @@ was driven from SNS near the floor, 0.47 V below OUT, and took 200 ns to come
 out of saturation. The switch is now a ``pfet_01v8_lvt``; the trip is 5.08 mA
 and the release 10.1 % there.
 
-Awake operating point fell back to a transient op
---------------------------------------------------
+Awake operating point falls back to a transient op
+---------------------------------------------------
 
 The trip, quiet, short and ripple benches start awake with the host loop
-closed, and at several corners (ff_cold among them) neither gmin nor source
-stepping found the operating point, so ngspice fell back to a transient one.
-The result was sane, but such a start can leave a node unsettled. The same
-circuit converged with the host replaced by fixed sources, and it converges
-directly with gmin raised to 1e-10 S, which those four benches now set. The
-power-down bench keeps the default, because a larger gmin adds leakage to the
-figure it measures.
+closed, and at several corners neither gmin nor source stepping finds the
+operating point, so ngspice falls back to a transient one. The same circuit
+converged with the host replaced by fixed sources. A gmin of 1e-10 S, which
+those four benches now set, settles the nominal runs of most corners, but in
+the whole run of 3cf26d3 about a third of the trip runs, most of them
+mismatch samples at tt, ss_cold and ff_cold, still started from a transient
+op. A node-set hint on the host loop and FLAG_RAW settled the nominal ff_cold
+run but not the samples, and was not kept. The benches hold the load at
+2.5 mA for 3 us before the ramp, so the start settles before anything is
+measured, and the trip figures of those runs sit with the others. This stays
+open in the pending list. The power-down bench keeps the default gmin, because
+a larger one adds leakage to the figure it measures.
 
 Wake bench counted no wrong flags when FLAG never rose
 -------------------------------------------------------
