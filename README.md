@@ -80,7 +80,8 @@ The project needs `signoff`, the sign-off tool installed on the machine.
 It runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
-A whole run took CITIME in CI on 8 cores.
+A whole `.ci/run` of commit `674fc4b` on a clean clone, with an empty HOME,
+took 2 min 29 s on 8 cores, of which `make test` took 148 s.
 
 ## Files
 
