@@ -3,8 +3,8 @@
 
 * SNS to OUT resistor: 200 kohm takes the sense node's time constant from about
 * 150 ns to 15 ns. It carries nothing at the decision point (SNS = OUT), and gives
-* 10 mV of input per 1 % of trip, so the comparator offset (about 7 mV sigma)
-* reaches the trip at 0.7 % sigma. Opened in power-down by an lvt switch, since a
+* 10 mV of input per 1 % of trip, which is also how the comparator offset reaches
+* the trip. Opened in power-down by an lvt switch, since a
 * plain pfet_01v8 is off with OUT at 1.02 V at ss_cold. L 2 keeps its off leakage
 * at ff_hot to a few nA (L 0.5 leaked 0.11 uA from the sense unit into OUT).
 XRS SNS RSW VSS sky130_fd_pr__res_high_po_0p35 l=200

@@ -87,7 +87,7 @@ took 2 min 29 s on 8 cores, of which `make test` took 148 s.
 
 | Path | Holds |
 |---|---|
-| `cir/` | one hand-written SPICE subcircuit per block; `nowel.spice` is the top level |
+| `cir/` | one hand-written SPICE subcircuit per block; `nowel.spice` is the top level. The regular finger list of `nowel_mirror` was typed out once by a short script and has been edited by hand since |
 | `bench/` | plain ngspice testbenches, one per bench that the specification's rows name |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
 | `tools/gmid.py` | gm/ID, current density, ft and output conductance sweeps |
