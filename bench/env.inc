@@ -16,10 +16,10 @@ XMPO IBIAS pgate PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.
 * near 1.6 MHz.
 .subckt host_ldo PVIN CTRL OUT SENSE VSS dropout=0.4 gm=2m rout=500k
 .param host_imax=100u
+* The rail limit that applies is the one in the direction of the drive.
 Bgm PVIN CTRL I = {host_imax} * tanh({gm} * (V(SENSE) - {vdd} + {dropout}) / {host_imax})
-+ * (0.5 + 0.5 * tanh((V(SENSE) - {vdd} + {dropout}) / 1m)) * (0.5 + 0.5 * tanh((V(PVIN) - V(CTRL) - 0.05) / 0.02))
-+ + {host_imax} * tanh({gm} * (V(SENSE) - {vdd} + {dropout}) / {host_imax})
-+ * (0.5 - 0.5 * tanh((V(SENSE) - {vdd} + {dropout}) / 1m)) * (0.5 + 0.5 * tanh((V(CTRL) - 0.05) / 0.02))
++ * ((0.5 + 0.5 * tanh((V(SENSE) - {vdd} + {dropout}) / 1m)) * (0.5 + 0.5 * tanh((V(PVIN) - V(CTRL) - 0.05) / 0.02))
++ + (0.5 - 0.5 * tanh((V(SENSE) - {vdd} + {dropout}) / 1m)) * (0.5 + 0.5 * tanh((V(CTRL) - 0.05) / 0.02)))
 Vmid mid VSS 1.1
 Rout CTRL mid {rout}
 Cout OUT cesr 1n

@@ -14,7 +14,8 @@ Vload out load 0
 Iload load 0 PWL(0 {i_start} 2u {i_start} {t_reach} {i_stop} 20u {i_stop})
 
 * The awake operating point does not converge at the default gmin at several
-* corners and falls back to a transient op; 1e-10 S settles it directly.
+* corners and falls back to a transient op. 1e-10 S settles most nominal runs,
+* not every mismatch sample, and the ramp starts 3 us after the start anyway.
 .option gmin=1e-10
 
 .control
@@ -33,7 +34,6 @@ meas tran i_trip find i(vload) at=t_trip
 let i_hold = 0.95 * i_trip
 set trip_value = $&i_trip
 let t_hold = 2u + (i_hold - 2.5m) * 1e-3
-alterparam i_start = 2.5m
 alterparam i_stop = $&i_hold
 alterparam t_reach = $&t_hold
 reset

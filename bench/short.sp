@@ -17,7 +17,8 @@ Sshort out 0 gshort 0 short_switch
 .model short_switch sw vt=0.5 vh=0 ron=1 roff=1g
 
 * The awake operating point does not converge at the default gmin at several
-* corners and falls back to a transient op; 1e-10 S settles it directly.
+* corners and falls back to a transient op. 1e-10 S settles most nominal runs,
+* not every mismatch sample, and the ramp starts 3 us after the start anyway.
 .option gmin=1e-10
 
 .control
