@@ -8,8 +8,9 @@
 * added; reading it by device name holds while the core is a schematic.
 Vpvin pvin 0 {vdd}
 Vvss vssd 0 0
-Vpd pd 0 PWL(0 0 1u 0 1.002u {vdd})
-Vvalid flag_valid 0 0
+Vpd pd_src 0 PWL(0 0 1u 0 1.002u {vdd})
+Rpd pd_src pd 1k
+Rvalid flag_valid 0 100k
 xenv pvin vssd out pd flag_valid flag nowel_env dropout=0.4
 Cflag flag 0 10f
 

@@ -13,11 +13,6 @@ Cflag flag 0 10f
 Vload out load 0
 Iload load 0 PWL(0 {i_start} 2u {i_start} {t_reach} {i_stop} 20u {i_stop})
 
-* The awake operating point does not converge at the default gmin at several
-* corners and falls back to a transient op. 1e-10 S settles most nominal runs,
-* not every mismatch sample, and the ramp starts 3 us after the start anyway.
-.option gmin=1e-10
-
 .control
 set num_threads=1
 save v(pvin) v(flag) i(vload) i(vvss)
@@ -25,7 +20,7 @@ save v(pvin) v(flag) i(vload) i(vvss)
 * trip on a 1 mA/us ramp
 tran 5n 7u 0 5n
 let half = v(pvin)[0] / 2
-meas tran t_trip when v(flag)=$&half rise=1
+meas tran t_trip when v(flag)=$&half rise=1 from=2u
 meas tran i_trip find i(vload) at=t_trip
 
 * Hold 5 % below it, so FLAG stays low with the comparator near its decision.

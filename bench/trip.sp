@@ -13,11 +13,6 @@ Cflag flag 0 10f
 Vload out load 0
 Iload load 0 PWL(0 2.5m 3u 2.5m 8u 7.5m 13u 2.5m 14u 2.5m)
 
-* The awake operating point does not converge at the default gmin at several
-* corners and falls back to a transient op. 1e-10 S settles most nominal runs,
-* not every mismatch sample, and the ramp starts 3 us after the start anyway.
-.option gmin=1e-10
-
 .control
 set num_threads=1
 save v(pvin) v(flag) i(vload)

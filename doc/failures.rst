@@ -19,8 +19,8 @@ for several hundred nanoseconds. The mirror delivered up to 17 % more than
 5 uA while SNS crossed OUT.
 
 We added a native follower (``XMCL`` in ``nowel_mirror``) from PVIN to SNS
-with its gate on NCAS. It holds SNS near NCAS - 0.15 V while the load is
-below the threshold, so every finger stays saturated, and it is off at the
+with its gate on the mirror gate (IIN). With the load at zero it holds SNS at
+0.44 to 0.49 V, so every finger stays saturated, and it is off at the
 decision point where SNS equals OUT, which is above 1 V at every corner. The
 cascodes were also made smaller (W 1 L 0.5) to take capacitance off NCAS.
 The trip moved to 5.19 mA.
@@ -77,18 +77,23 @@ Awake operating point falls back to a transient op
 ---------------------------------------------------
 
 The trip, quiet, short and ripple benches start awake with the host loop
-closed, and at several corners neither gmin nor source stepping finds the
-operating point, so ngspice falls back to a transient one. The same circuit
-converged with the host replaced by fixed sources. A gmin of 1e-10 S, which
-those four benches now set, settles the nominal runs of most corners, but in
-the whole run of 3cf26d3 about a third of the trip runs, most of them
-mismatch samples at tt, ss_cold and ff_cold, still started from a transient
-op. A node-set hint on the host loop and FLAG_RAW settled the nominal ff_cold
-run but not the samples, and was not kept. The benches hold the load at
-2.5 mA for 3 us before the ramp, so the start settles before anything is
-measured, and the trip figures of those runs sit with the others. This stays
-open in the pending list. The power-down bench keeps the default gmin, because
-a larger one adds leakage to the figure it measures.
+closed, and at several corners neither gmin nor source stepping found the
+operating point, so ngspice fell back to a transient one (in the whole run of
+3cf26d3, about a third of the trip runs). The first cut blamed the host
+amplifier's limits. A trip deck at tt and 0.4 V dropout showed otherwise: with
+the host's limits removed, gmin stepping converged, but on a false point with
+FLAG at 1.77 V, FLAG_RAW and FLAGB half-way, and NCAS pulled from 0.77 to
+0.53 V through the two finger-13 gate switches, which were both half on. That
+is the balance point of the positive loop from FLAG through finger 13, SNS and
+the comparator back to FLAG. It is unstable (a transient from it settled to
+FLAG low within 3 us), but Newton finds it. With FLAG_VALID low the loop is
+open, and the same deck converged directly with either host model.
+
+The benches that run awake now raise FLAG_VALID 0.5 us after the start, from
+a kit inverter driven through 1 kohm, as the sequencer would after a wake-up.
+The gmin of 1e-10 S that the first cut set in those benches is gone. In a
+trip run of every corner, dropout and 30 mismatch samples (310 runs) no run
+fell back to a transient operating point.
 
 Wake bench counted no wrong flags when FLAG never rose
 -------------------------------------------------------

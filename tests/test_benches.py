@@ -13,8 +13,20 @@ BENCH = ROOT / "bench"
 CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not KIT.is_dir(),
-                                reason="needs ngspice and the sky130A kit under $PDK_ROOT")
+
+def require(*tools, kit=False):
+    """Fail, never skip, when a tool or the kit that a test needs is missing."""
+    missing = [tool for tool in tools if shutil.which(tool) is None]
+    if kit and not KIT.is_dir():
+        missing.append(f"the sky130A kit ({KIT})")
+    if missing:
+        pytest.fail("missing: " + ", ".join(missing), pytrace=False)
+
+
+@pytest.fixture(autouse=True)
+def simulator():
+    require("ngspice", kit=True)
+
 
 # Parameters of the bench header, as signoff sets them
 BENCH_PARAMETERS = {"vdd": 1.8, "dropout": 0.2, "iload_ma": 0.0, "load_ratio": 1.5}
@@ -34,7 +46,7 @@ class Run(NamedTuple):
 def simulate(folder, deck, macro="nowel_stub.spice", bench=None, root=None, **stub):
     for name in ("bench", "cir"):
         (folder / name).mkdir()
-    for name in ("env.inc", "seq_cosim.inc"):
+    for name in ("env.inc", "seq_cosim.inc", "short.inc"):
         shutil.copy(BENCH / name, folder / "bench" / name)
     shutil.copy(CASES / macro, folder / "cir" / "nowel.spice")
 
@@ -56,9 +68,7 @@ def simulate(folder, deck, macro="nowel_stub.spice", bench=None, root=None, **st
 
 @pytest.fixture(scope="session")
 def sequencer(tmp_path_factory):
-    for tool in ("make", "iverilog"):
-        if shutil.which(tool) is None:
-            pytest.skip(f"the wake bench needs {tool} to build the sequencer")
+    require("make", "iverilog")
     root = tmp_path_factory.mktemp("sequencer")
     subprocess.run(["make", "-s", "-C", str(ROOT), "seq", f"BUILD={root / 'build'}"],
                    check=True, capture_output=True, text=True)

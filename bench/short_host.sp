@@ -1,0 +1,2 @@
+* NOWEL short bench at the least host gate drive that the row holds for
+.include short.inc
