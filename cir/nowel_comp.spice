@@ -38,8 +38,4 @@ XMAN2 NA FLAG_VALID VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd
 * FLAG output buffer
 XMOP FLAG FLAGB PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMON FLAG FLAGB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wiring until the core is drawn
-CD2 D2 VSS 2f
-CCS CSOUT VSS 2f
 .ends

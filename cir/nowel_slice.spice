@@ -13,7 +13,4 @@ XMP6 OUT CTRL PVIN PVIN sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.5
 XMP7 OUT CTRL PVIN PVIN sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP8 OUT CTRL PVIN PVIN sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMD2 PVIN PVIN PVIN PVIN sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* estimated wiring on the sense drain until the slice is drawn
-CSNS SNS PVIN 5f
 .ends

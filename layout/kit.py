@@ -121,6 +121,12 @@ def pin(cell, name, layer, x, y, side=0.14):
     cell.add(gdstk.Label(name, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
+def label_ports(cell, ports, layer=MET2):
+    """Label each port on its first landing pad, for checking a block on its own."""
+    for name, places in ports.items():
+        pin(cell, name, layer, *places[0])
+
+
 def shapes(cell, layer):
     """Bounding boxes of the cell's own polygons on a layer, for finding terminals."""
     return [polygon.bounding_box() for polygon in cell.polygons
