@@ -7,6 +7,8 @@ SIGNOFF        ?= signoff
 
 BUILD  := build
 CONFIG := signoff/nowel.toml
+CORE_CONFIG := signoff/nowel_core.toml
+CROSSING_CONFIG := signoff/nowel_crossing.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 # Sequencer for d_cosim (simulation="ivlng")
@@ -15,9 +17,18 @@ SEQ_TOP   := nowel_seq_cosim
 SEQ_RTL   := rtl/nowel_seq_cosim.sv rtl/nowel_seq.sv
 SEQ_VVP   := $(SEQ_BUILD)/nowel_seq.vvp
 
-.PHONY: all seq trip test pytest signoff gmid clean
+# Drawn sensing core
+CORE_GDS := $(BUILD)/gds/nowel_core.gds
+LAYOUT   := $(wildcard layout/*.py)
 
-all: seq
+.PHONY: all seq gds trip mc test pytest signoff gmid clean
+
+all: seq gds
+
+gds: $(CORE_GDS)
+
+$(CORE_GDS): $(LAYOUT)
+	$(PYTHON) layout/nowel_core.py
 
 seq: $(SEQ_VVP)
 
@@ -26,17 +37,25 @@ $(SEQ_VVP): $(SEQ_RTL) Makefile
 	$(IVERILOG) $(IVERILOG_FLAGS) -s $(SEQ_TOP) -o $@ $(SEQ_RTL)
 
 # Trip current at tt, both dropouts
-trip: seq
+trip: seq gds
 	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off, then the list of what is still open. Fails on SIGNOFF FAIL or ERROR.
-signoff: seq
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+# Whole sign-off of each configuration, then the list of what is still open.
+# Fails on SIGNOFF FAIL or ERROR of any.
+signoff: seq gds
+	status=0; \
+	for config in $(CORE_CONFIG) $(CONFIG) $(CROSSING_CONFIG); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Trip mismatch with 200 samples at the binding corners, on the extracted core; outside CI
+mc: seq gds
+	$(SIGNOFF) sim $(CONFIG) trip --corner ff_cold,ss_hot --samples 200 --out $(BUILD)/mc
 
 test: pytest signoff
 
@@ -47,6 +66,24 @@ gmid:
 	  mkdir -p $(BUILD)/gmid/$$corner; \
 	  cp $(BUILD)/signoff/nowel.sim.gmid/spec/gmid/$$corner/*.csv $(BUILD)/gmid/$$corner/; \
 	done
+
+.PHONY: delay crossings
+JOBS ?= 2
+
+# Delay tables at every corner, kept in build/delay/CORNER, then the slowest corner
+# of each figure. The drawn core's netlist is flat, so the tables take the schematic.
+delay:
+	$(SIGNOFF) sim $(CONFIG) delay --schematic --samples 0 -j $(JOBS) --out $(BUILD)/delay/sim \
+	  --corner $$(echo $(CORNERS) | tr ' ' ',')
+	for corner in $(CORNERS); do \
+	  mkdir -p $(BUILD)/delay/$$corner; \
+	  cp $(BUILD)/delay/sim/spec/delay/$$corner/*.csv $(BUILD)/delay/$$corner/ || exit 1; \
+	done
+	$(PYTHON) tools/delay.py worst $(BUILD)/delay $(CORNERS)
+
+# Corner crossings beyond the locked corners, outside CI
+crossings:
+	$(SIGNOFF) run bench/crossings/nowel_crossings.toml -j $(JOBS) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -13,18 +13,23 @@ Cflag flag 0 10f
 Vload out load 0
 Iload load 0 2.5m
 
+* I_REF replica
+* The drawn core's devices cannot be read by name, so I_REF is read from one
+* output unit (bottom and cascode) in 65 copies, whose gates and drain copy the
+* macro's mirror gate, cascode gate and SNS. FLAG stays low here, so finger 13
+* has NCAS on its cascode gate like the others.
+Bgate replica_gate 0 V = V(xenv.xdut.iref)
+Bcas replica_cas 0 V = V(xenv.xdut.ncas)
+Bdrain replica_drain 0 V = V(xenv.xdut.xcore.sns)
+XMRC replica_drain replica_cas replica_mid 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=65 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB replica_mid replica_gate 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 m=65 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 set num_threads=1
-
-* I_REF is the sum of the thirteen finger cascode currents into SNS. Device
-* currents are read by name, which holds while the core is a schematic.
-save @m.xenv.xdut.xcore.xmirror.xmc1.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc2.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc3.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc4.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc5.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc6.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc7.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc8.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc9.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc10.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc11.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc12.msky130_fd_pr__nfet_01v8[id] @m.xenv.xdut.xcore.xmirror.xmc13.msky130_fd_pr__nfet_01v8[id]
+* channel current, free of the junction charge that the copied drain swings
+save @m.xmrc.msky130_fd_pr__nfet_01v8[id]
 tran 2n 12u 0 5n
-
-let iref_a = @m.xenv.xdut.xcore.xmirror.xmc1.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc2.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc3.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc4.msky130_fd_pr__nfet_01v8[id]
-let iref_b = @m.xenv.xdut.xcore.xmirror.xmc5.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc6.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc7.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc8.msky130_fd_pr__nfet_01v8[id]
-let iref_c = @m.xenv.xdut.xcore.xmirror.xmc9.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc10.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc11.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc12.msky130_fd_pr__nfet_01v8[id] + @m.xenv.xdut.xcore.xmirror.xmc13.msky130_fd_pr__nfet_01v8[id]
-let iref = iref_a + iref_b + iref_c
+let iref = @m.xmrc.msky130_fd_pr__nfet_01v8[id]
 meas tran iref_final avg iref from=11u to=12u
 let iref_error = abs(iref / iref_final - 1)
 meas tran settled_at when iref_error=0.01 fall=last

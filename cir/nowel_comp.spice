@@ -1,5 +1,5 @@
 * NOWEL comparator: SNS against OUT, FLAG = FLAG_RAW and FLAG_VALID
-.subckt nowel_comp PVIN VSS PD SNS OUT BN CSOUT FLAG_VALID FLAG FLAGB
+.subckt nowel_comp PVIN VSS PD SNS OUT BN CSOUT FLAG_VALID FLAG FLAGB RSW
 
 * SNS to OUT resistor: 200 kohm takes the sense node's time constant from about
 * 150 ns to 15 ns. It carries nothing at the decision point (SNS = OUT), and gives
@@ -14,18 +14,23 @@ XMRS RSW PD OUT PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58
 XMN1 D1 SNS TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 D2 OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, three BN units for 3 uA, which keeps the trip lag near 70 ns at ss_hot
-XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail, four BN units for 4 uA. Below the trip D2 rests on the tail node, and
+* this current sets how fast it climbs back. Delay tables, 10 mV step: 20 ns
+* through the comparator at tt, 22 ns at ss_hot (lag budget 70 ns at ss_hot).
+XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lvt mirror load: its Vsg of about 0.5 V keeps the pair saturated with the input 0.2 V below PVIN
 XMP1 D1 D1 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 D2 D1 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* common-source stage matched to the load, over a 1 uA sink that slews the trip edge
-XMCS CSOUT D2 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSK CSOUT BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Common-source stage over a 2 uA sink. W 1 L 0.5 puts a quarter of the load's
+* gate on D2; its offset is divided by the first stage's gain. L 0.35 leaked
+* past the sink at ff_hot with D2 40 mV below PVIN. Delay tables, 10 mV step:
+* 9 ns at tt, 35 ns at ff_hot, where the stage still conducts with D2 near PVIN.
+XMCS CSOUT D2 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSK CSOUT BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* FLAG_RAW
+* FLAG_RAW, L 0.5 for leakage at ff_hot; delay tables give 0.5 ns into 10 fF at ss_cold
 XMIP RAW CSOUT PVIN PVIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN RAW CSOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

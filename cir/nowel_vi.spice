@@ -24,18 +24,20 @@ XCC FGATE VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * inside the OTA's output range at every corner.
 XMF FOLD FGATE fb VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Ladder, 500.6 kohm at tt
-* Ten res_high_po segments of 49.5 kohm and a 5.1 kohm res_generic_po segment.
-XRL1 fb l1 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL2 l1 l2 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL3 l2 l3 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL4 l3 l4 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL5 l4 l5 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL6 l5 l6 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL7 l6 l7 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL8 l7 l8 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL9 l8 l9 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
-XRL10 l9 l10 VSS sky130_fd_pr__res_high_po_0p35 L=48.8
+* Ladder, 525.4 kohm at tt: ten res_high_po segments of 52.0 kohm and a 5.4 kohm
+* res_generic_po segment. It sits 5 % above 500 kohm, which puts the typical trip
+* at 4.84 mA, because the resistor corners spread the trip further up than down
+* (the mean and 3 sigma of the ss MOS, low resistor crossing reached 6.76 mA).
+XRL1 fb l1 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL2 l1 l2 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL3 l2 l3 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL4 l3 l4 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL5 l4 l5 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL6 l5 l6 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL7 l6 l7 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL8 l7 l8 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL9 l8 l9 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
+XRL10 l9 l10 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
 XRG l10 VSS sky130_fd_pr__res_generic_po W=0.5 L=50
 
 * Fold mirror, low-voltage cascode

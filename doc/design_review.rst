@@ -186,3 +186,76 @@ corner, the SNS resistor's spread, the floor follower's current at the
 decision point (under 7 pA), the V/I loop margin and headroom at ss_cold,
 power-down leakage with FOLD clamped to VSS, the short to ground, and the
 1 ns co-simulation precision (by reasoning only).
+
+Review of the first cut
+-----------------------
+
+The whole first cut, with its benches and tests, was read again once every
+row was met on the schematic. Each finding below names the run or test that
+shows its fix. Runs are ``signoff sim`` runs of the bench named, on the
+extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Awake operating point. About a third of the trip runs of a whole run
+       started from ngspice's transient operating point. Tracing a trip deck
+       at tt and 0.4 V dropout showed that the host amplifier was not the
+       cause: with its limits removed, Newton settled on the unstable balance
+       point of the FLAG loop through finger 13, with FLAG at 1.77 V and NCAS
+       pulled down through both finger-13 gate switches.
+     - moderate
+     - The awake benches raise FLAG_VALID 0.5 us after the start from a kit
+       inverter, as the sequencer would, so the loop is open at the operating
+       point. The gmin of 1e-10 S is gone. The host model is unchanged.
+     - Trip runs of every corner, dropout and 30 samples on the schematic
+       (310 runs): none fell back. The whole run recorded in the README.
+   * - 2
+     - Short from no load with a weak host. The pass array is in weak
+       inversion, so FLAG waits for the host to pull CTRL down. With 20 uA of
+       gate drive the no-load case took 1.00 us at ss_cold.
+     - moderate
+     - The least host gate drive for the row, 25 uA, is stated in the README's
+       host conditions and kept as the project's row ``short_host``.
+     - ``short_host`` at every corner: 0.81 us at ss_cold from no load.
+   * - 3
+     - The bench tests skipped when ngspice, the kit, make or iverilog was
+       missing, so a broken machine passed.
+     - moderate
+     - Each such test now fails and names what is missing.
+     - ``tests/test_benches.py`` with ``PDK_ROOT`` unset: 21 errors.
+   * - 4
+     - Devices were sized from gm/ID tables only; the specification asks for
+       delay tables too.
+     - minor
+     - ``tools/delay.py`` (``make delay``) sweeps the L 0.5 inverter against
+       load and the comparator's two stages against bias current and load at
+       the five corners. The comparator's size comments cite it.
+     - ``make delay``; ``tests/test_delay.py``.
+   * - 5
+     - Benches. PD in the power-down bench was an ideal 2 ns source; the quiet
+       bench's first measure could catch an early FLAG glitch; the ripple
+       bench sampled one ripple phase; the nets between the blocks had no
+       wiring estimate.
+     - minor
+     - PD through 1 kohm; the trip measure of the quiet bench starts after
+       the 2 us hold; the ripple bench takes the worst of four phases; the
+       top level carries 5 to 15 fF on each net between blocks.
+     - ``powerdown``, ``quiet`` and ``ripple`` rows.
+   * - 6
+     - Documents. The failure notes put the floor follower's gate on NCAS, the
+       netlist has it on IIN; the README said a script had typed out the
+       mirror's finger list, and none is in the tree; a load step that
+       overshoots past the trip can leave FLAG set inside the hysteresis band,
+       and nothing said so.
+     - minor
+     - Notes corrected, the mirror file described as it is, and a behaviour
+       note added to the README.
+     - Reading.

@@ -103,3 +103,47 @@ With a stand-in macro whose FLAG never rises, the wake bench still printed
 counting window began after the end of the transient. Both wake figures now
 rest on a measure of the latch edge, so such a run gives no figure at all. The
 case is kept in ``tests/test_benches.py``.
+
+Release above 12 % on the extracted core
+----------------------------------------
+
+With the drawn core in place of its schematic, the release at ss_hot and
+0.6 V dropout came out at 12.05 % against the 12 % limit (10.5 % on the
+schematic). Extraction put 71 fF of wiring on SNS against the 5 fF estimate,
+and two to three times the estimates on D2 and CSOUT. Reading the comparator
+nodes at that corner showed where the lag sits. Below the trip, XMN2 takes
+the whole tail current and D2 rests on the tail node, about 0.4 V at 1.02 V of
+OUT. At the trip D2 must climb to D1 (1.12 V) before the common-source stage
+lets go of CSOUT, and that took 40 ns of the 64 ns between SNS crossing OUT
+and CSOUT falling. The gate of the W 2 L 1 common-source device was most of
+D2's capacitance.
+
+Trials on the extracted netlist at that corner, each from 12.05 %: SNS wiring
+cut to a third, 11.43 %; comparator wiring cut to a third, 11.64 %; no CSOUT
+route to the power-down block, 11.75 %; a fourth tail unit, 11.74 %; a diode
+clamp from D1 to D2, no gain. Only the comparator's own sizes moved it far
+enough. A common-source device of W 2 L 0.35 gave 11.1 %, but at ff_hot it
+leaked more than the 1 uA sink with D2 40 mV below PVIN, so CSOUT never fell
+and the trip runs found no edge.
+
+Attempt 1, kept: four tail units (4 uA), a sink of two units (2 uA) and a
+common-source device of W 1 L 0.5, a quarter of the old gate. The release is
+11.0 % at ss_hot and 0.6 V dropout on the extracted core, the ff_hot trip is
+back at 5.47 mA, and the quiet current rose from 15.0 to 17.0 uA at tt.
+
+Layout rules met while drawing the core
+---------------------------------------
+
+- An mcon on a 0.14 um met1 line, or on a met1 shape that ends flush with the
+  cut, fails m1.4 and met1.4. Every mcon now sits on a 0.29 um met1 pad.
+- A met1 jog placed 0.02 um from a via1 pad on the same strip left a notch
+  that failed m1.2. The jog now starts from the via pad itself.
+- The ring implants of neighbouring rows of the mirror array were 0.36 um
+  apart at a 4.35 um pitch, which failed psdm.1 126 times. The row pitch is
+  now 4.39 um.
+- Block offsets that were not on the 5 nm grid put every vertex of the mirror
+  off grid in the core. The assembly now snaps every offset and trunk to 10 nm.
+- Two met4 risers of FLAGB, one from the comparator and one from the mirror,
+  stood 0.24 um apart and failed met4 spacing though they are one net. The
+  core's own spacing check now holds shapes of one net to the rule unless they
+  touch, and the mirror's risers step out past the comparator's.

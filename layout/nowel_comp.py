@@ -23,6 +23,7 @@ Y_BOTTOM = -2.6    # bottom pads
 # strip tracks on met2, relative to a row's middle
 UPPER = 0.25
 LOWER = -0.25
+SINK = -0.75
 
 PAD = 0.6
 TRACK = 0.32
@@ -91,12 +92,15 @@ def draw(labels=True):
     # Input pair D A B B A D, A = XMN1 (SNS), B = XMN2 (OUT), W 2 as two W 1 units each
     pair = Row(cell, kit.device("nfet_01v8", w=1, l=1), 0.0, Y_NMOS, 6,
                strip=0.645, gate=0.775, rail=1.285, ring=1.3)
-    # Load and common-source stage D A B B A C C D on the same pitch, A = XMP1, B = XMP2, C = XMCS
-    load = Row(cell, kit.device("pfet_01v8_lvt", w=1, l=1), 0.0, Y_PMOS, 8,
+    # Load D A B B A D on the pair's pitch, A = XMP1, B = XMP2
+    load = Row(cell, kit.device("pfet_01v8_lvt", w=1, l=1), 0.0, Y_PMOS, 6,
                strip=0.645, gate=0.82, rail=1.33, ring=1.3)
-    # Tail T T T and sink K
+    # Common-source stage XMCS, one short unit in a ring of its own
+    cs = Row(cell, kit.device("pfet_01v8_lvt", w=1, l=0.5), load.right() + RING_GAP + 1.05, Y_PMOS, 1,
+             strip=0.395, gate=0.82, rail=1.33, ring=1.05)
+    # Tail T T T T and sink K K
     tail_x = pair.right() + RING_GAP + 2.8
-    tail = Row(cell, kit.device("nfet_01v8", w=2, l=4), tail_x, Y_NMOS, 4,
+    tail = Row(cell, kit.device("nfet_01v8", w=2, l=4), tail_x, Y_NMOS, 6,
                strip=2.145, gate=1.275, rail=1.785, ring=2.8)
     # Resistor switch, left of the load
     switch_x = load.left() - RING_GAP - 1.8
@@ -130,14 +134,14 @@ def draw(labels=True):
     kit.rect(cell, kit.MET1, end_right[0], segment[2] - 0.125, end_right[1], segment[3] + 0.125)
 
     # wells
-    kit.rect(cell, kit.NWELL, switch_x - 1.98, Y_PMOS - 1.595, load.x[-1] + 1.48, Y_PMOS + 1.595)
+    kit.rect(cell, kit.NWELL, switch_x - 1.98, Y_PMOS - 1.595, cs.x[-1] + 1.23, Y_PMOS + 1.595)
     kit.rect(cell, kit.NWELL, columns[0] - 1.23, Y_PMOS - 1.595, columns[-1] + 1.23, Y_PMOS + 1.595)
 
     # dummies
     for index in (0, 5):
         dummy(cell, pair, index, pair.rail)
         via(cell, pair.x[index], Y_NMOS + LOWER)
-    for index in (0, 7):
+    for index in (0, 5):
         dummy(cell, load, index, load.rail)
         via(cell, load.x[index], Y_PMOS + UPPER)
 
@@ -172,6 +176,7 @@ def draw(labels=True):
     track(cell, Y_ABOVE, rsw_up, rsw_x)
     vertical(cell, rsw_up, Y_ABOVE, segment[3], kit.MET2, TRACK)
     via(cell, rsw_up, segment[3])
+    ports["RSW"] = [(rsw_x, Y_ABOVE)]
 
     # PD on the switch gate
     via(cell, switch.x[0], Y_PMOS + switch.gate)
@@ -194,32 +199,33 @@ def draw(labels=True):
     track(cell, Y_PMOS + load.gate, load.x[1], pair.column(4))
     for index in (1, 2, 3, 4):
         via(cell, load.x[index], Y_PMOS + load.gate)
-    track(cell, Y_PMOS - load.gate, pair.column(2), load.x[6])
-    for index in (5, 6):
-        via(cell, load.x[index], Y_PMOS - load.gate)
+    track(cell, Y_PMOS - load.gate, pair.column(2), cs.x[0])
+    via(cell, cs.x[0], Y_PMOS - cs.gate)
 
     # TAIL
-    track(cell, Y_NMOS + UPPER, pair.source(1), tail.drain(2))
+    track(cell, Y_NMOS + UPPER, pair.source(1), tail.drain(3))
     for index in (1, 2, 3, 4):
         via(cell, pair.source(index), Y_NMOS + UPPER)
-    for index in (0, 1, 2):
+    for index in (0, 1, 2, 3):
         via(cell, tail.drain(index), Y_NMOS + UPPER)
 
     # BN on the tail and sink gates
     bn_x = tail.left() - RING_GAP / 2
-    track(cell, Y_NMOS + tail.gate, bn_x, tail.x[3])
+    track(cell, Y_NMOS + tail.gate, bn_x, tail.x[-1])
     for centre in tail.x:
         via(cell, centre, Y_NMOS + tail.gate)
     kit.square(cell, kit.MET2, bn_x, Y_NMOS + tail.gate, PAD)
     ports["BN"] = [(bn_x, Y_NMOS + tail.gate)]
 
     # CSOUT from the sink drain to the common-source drains and the inverter gates
-    jog(cell, tail.drain(3), csout_x, Y_NMOS)
-    vertical(cell, csout_x, Y_NMOS, Y_PMOS + LOWER)
+    for index in (4, 5):
+        via(cell, tail.drain(index), Y_NMOS + SINK)
+    track(cell, Y_NMOS + SINK, tail.drain(4), csout_x)
+    via(cell, csout_x, Y_NMOS + SINK)
+    vertical(cell, csout_x, Y_NMOS + SINK, Y_PMOS + LOWER)
     via(cell, csout_x, Y_PMOS + LOWER)
-    track(cell, Y_PMOS + LOWER, load.drain(5), csout_x)
-    for index in (5, 6):
-        via(cell, load.drain(index), Y_PMOS + LOWER)
+    track(cell, Y_PMOS + LOWER, cs.drain(0), csout_x)
+    via(cell, cs.drain(0), Y_PMOS + LOWER)
     via(cell, csout_x, Y_GAP)
     via(cell, columns[0], Y_GAP)
     track(cell, Y_GAP, csout_x, columns[0], PAD)
@@ -227,12 +233,13 @@ def draw(labels=True):
 
     # PVIN along the PMOS rows
     track(cell, Y_PMOS + UPPER, load.x[0], gates_p.source(3))
-    for index in range(1, 7):
+    for index in range(1, 5):
         via(cell, load.source(index), Y_PMOS + UPPER)
+    via(cell, cs.source(0), Y_PMOS + UPPER)
     via(cell, inverter_p.source(0), Y_PMOS + UPPER)
     for index in range(4):
         via(cell, gates_p.source(index), Y_PMOS + UPPER)
-    pvin_x = (load.right() + columns[0]) / 2
+    pvin_x = (cs.right() + columns[0]) / 2
     vertical(cell, pvin_x, Y_PMOS + UPPER, Y_PMOS + 1.3, kit.MET2, TRACK)
     kit.square(cell, kit.MET2, pvin_x, Y_PMOS + 1.3, PAD)
     for row in (inverter_p, gates_p):
@@ -244,7 +251,7 @@ def draw(labels=True):
 
     # VSS along the NMOS rows, with ties to the tail ring and the resistor ring
     track(cell, Y_NMOS + LOWER, pair.x[0], gates_n.source(2))
-    for index in range(4):
+    for index in range(6):
         via(cell, tail.source(index), Y_NMOS + LOWER)
     via(cell, inverter_n.source(0), Y_NMOS)
     via(cell, gates_n.source(1), Y_NMOS + LOWER)

@@ -37,6 +37,7 @@ class Router:
     def __init__(self, cell):
         self.cell = cell
         self.shapes = []
+        self.cuts = set()
 
     def rect(self, net, layer, x0, y0, x1, y1):
         box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -52,15 +53,20 @@ class Router:
 
     def land(self, net, x, y, up_to=kit.MET3):
         """A via2 onto a block's met2 pad, and a via3 on top where the net goes on in met4."""
-        kit.square(self.cell, kit.VIA2, x, y, kit.CUT[kit.VIA2])
+        self.cut(kit.VIA2, x, y)
         self.rect(net, kit.MET3, x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
         if up_to == MET4:
             self.up(net, x, y)
 
     def up(self, net, x, y):
-        kit.square(self.cell, VIA3, x, y, 0.2)
+        self.cut(VIA3, x, y)
         self.rect(net, kit.MET3, x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
         self.rect(net, MET4, x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
+
+    def cut(self, layer, x, y):
+        if (layer, x, y) not in self.cuts:
+            self.cuts.add((layer, x, y))
+            kit.square(self.cell, layer, x, y, 0.2)
 
     def port(self, name, x, y, layer=kit.MET3):
         kit.square(self.cell, PIN[layer], x, y, 0.3)
@@ -70,12 +76,16 @@ class Router:
         """Spacing between shapes of different nets on each routing layer."""
         faults = []
         for (net_a, layer_a, a), (net_b, layer_b, b) in itertools.combinations(self.shapes, 2):
-            if layer_a != layer_b or net_a == net_b:
+            if layer_a != layer_b:
                 continue
-            gap_x = max(b[0] - a[2], a[0] - b[2])
-            gap_y = max(b[1] - a[3], a[1] - b[3])
-            if max(gap_x, gap_y) < SPACING[layer_a]:
+            gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+            # shapes of one net may touch or overlap, but not nearly touch
+            apart = gap > 0 if net_a == net_b else True
+            if apart and gap < SPACING[layer_a]:
                 faults.append(f"{net_a} and {net_b} on {layer_a}: {a} {b}")
+        for (layer_a, xa, ya), (layer_b, xb, yb) in itertools.combinations(sorted(self.cuts), 2):
+            if layer_a == layer_b and max(abs(xa - xb), abs(ya - yb)) < 0.4:
+                faults.append(f"cuts on {layer_a} at ({xa}, {ya}) and ({xb}, {yb})")
         if faults:
             raise RuntimeError("routing spacing:\n" + "\n".join(faults))
 
@@ -134,11 +144,13 @@ def draw():
     route.wire("SNS", MET4, sns_drop, mirror_sns)
 
     # The mirror's FLAG and FLAGB pads sit one above the other on its right
-    # edge, so each steps out right on met3 to a riser of its own.
+    # edge, so each steps out right on met3 to a riser of its own, clear of
+    # the comparator's risers.
     risers = {net: [(x, y, x) for x, y in comp_pads[net]] for net in channel_nets}
     risers["VSS"] += [(x, y, x) for x, y in mirror_pads["VSS"]]
+    clear = max([mirror_box[2]] + [x for net in ("FLAG", "FLAGB") for x, _ in comp_pads[net]])
     for step, net in enumerate(("FLAG", "FLAGB"), start=1):
-        risers[net] += [(x, y, snap(mirror_box[2] + 1.5 * step)) for x, y in mirror_pads[net]]
+        risers[net] += [(x, y, snap(clear + 1.5 * step)) for x, y in mirror_pads[net]]
 
     # Channel trunks, each pad dropping or rising to its net's trunk in met4
     for index, net in enumerate(channel_nets):

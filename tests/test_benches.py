@@ -7,20 +7,11 @@ from pathlib import Path
 from typing import NamedTuple
 
 import pytest
+from conftest import KIT, require
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 CASES = ROOT / "tests" / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
-
-
-def require(*tools, kit=False):
-    """Fail, never skip, when a tool or the kit that a test needs is missing."""
-    missing = [tool for tool in tools if shutil.which(tool) is None]
-    if kit and not KIT.is_dir():
-        missing.append(f"the sky130A kit ({KIT})")
-    if missing:
-        pytest.fail("missing: " + ", ".join(missing), pytrace=False)
 
 
 @pytest.fixture(autouse=True)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import require
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -169,12 +170,8 @@ def test_missing_header_exits_non_zero(tmp_path):
 
 # Kit sweep
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None or not KIT.is_dir(),
-                    reason="needs ngspice and the sky130A kit under $PDK_ROOT")
 def test_kit_sweep_at_tt(tmp_path, capsys):
+    require("ngspice", kit=True)
     header = tmp_path / "header.spice"
     header.write_text((CASES / "gmid_header_tt.spice").read_text()
                       .replace("$PDK_ROOT", os.environ["PDK_ROOT"]))

@@ -37,16 +37,13 @@ Bsupply PVIN VSS I = 1u * (V(PD, VSS) > V(PVIN, VSS) / 2 ? {stub_ipd_ua}
 Bstall stall VSS V = time > {stub_stall_us * 1u} ? (V(stall) > 0.5 ? 0 : 1) : 0
 
 * SNS resistor switch
-* The power-down bench reads the switch by its place in the core, so the stand-in has a
-* kit device there whose current into OUT is set by a source (stub_switch_ua).
+* The power-down bench reads the switch current across the SNS resistor, between the core's
+* nets SNS and RSW, so the stand-in sends stub_switch_ua through a kit resistor there into OUT.
 XCORE PVIN VSS OUT stub_core
 .ends
 
 .subckt stub_core PVIN VSS OUT
-XCOMP PVIN VSS OUT stub_comp
-.ends
-
-.subckt stub_comp PVIN VSS OUT
-Iswitch PVIN switch_source {stub_switch_ua * 1u}
-XMRS OUT VSS switch_source PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Iswitch PVIN sns {stub_switch_ua * 1u}
+XRS sns rsw VSS sky130_fd_pr__res_high_po_0p35 l=200
+Vrsw rsw OUT 0
 .ends

@@ -1,0 +1,49 @@
+* NOWEL comparator and top-level CSOUT wiring, a fixed input for the delay tool's tests
+.subckt nowel_comp PVIN VSS PD SNS OUT BN CSOUT FLAG_VALID FLAG FLAGB
+
+* SNS to OUT resistor: 200 kohm takes the sense node's time constant from about
+* 150 ns to 15 ns. It carries nothing at the decision point (SNS = OUT), and gives
+* 10 mV of input per 1 % of trip, which is also how the comparator offset reaches
+* the trip. Opened in power-down by an lvt switch, since a
+* plain pfet_01v8 is off with OUT at 1.02 V at ss_cold. L 2 keeps its off leakage
+* at ff_hot to a few nA (L 0.5 leaked 0.11 uA from the sense unit into OUT).
+XRS SNS RSW VSS sky130_fd_pr__res_high_po_0p35 l=200
+XMRS RSW PD OUT PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair, 1.5 uA a side; W 2 L 1 keeps C_SNS near 10 fF
+XMN1 D1 SNS TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 D2 OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail, three BN units for 3 uA, which keeps the trip lag near 70 ns at ss_hot
+XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* lvt mirror load: its Vsg of about 0.5 V keeps the pair saturated with the input 0.2 V below PVIN
+XMP1 D1 D1 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 D2 D1 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* common-source stage matched to the load, over a 1 uA sink that slews the trip edge
+XMCS CSOUT D2 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSK CSOUT BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FLAG_RAW
+XMIP RAW CSOUT PVIN PVIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN RAW CSOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* FLAGB = nand(FLAG_RAW, FLAG_VALID)
+XMAP1 FLAGB RAW PVIN PVIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAP2 FLAGB FLAG_VALID PVIN PVIN sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN1 FLAGB RAW NA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN2 NA FLAG_VALID VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FLAG output buffer
+XMOP FLAG FLAGB PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMON FLAG FLAGB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wiring until the core is drawn
+CD2 D2 VSS 2f
+CCS CSOUT VSS 2f
+.ends
+
+.subckt nowel PVIN VSS CTRL OUT VREF IBIAS PD FLAG_VALID FLAG
+CWCSOUT csout VSS 10f
+.ends
