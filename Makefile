@@ -44,18 +44,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of each configuration, then the list of what is still open.
-# Fails on SIGNOFF FAIL or ERROR of any.
+# Fails on SIGNOFF FAIL or ERROR of any, or on a run that took nowel_core from its
+# schematic, which kind models does not check.
 signoff: seq gds
 	status=0; \
 	for config in $(CORE_CONFIG) $(CONFIG) $(CROSSING_CONFIG); do \
 	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	for run in nowel nowel_crossing; do \
+	  $(PYTHON) tools/check_extracted.py $(BUILD)/signoff/$$run nowel_core || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
 # Trip mismatch with 200 samples at the binding corners, on the extracted core; outside CI
 mc: seq gds
-	$(SIGNOFF) sim $(CONFIG) trip --corner ff_cold,ss_hot --samples 200 --out $(BUILD)/mc
+	$(SIGNOFF) sim $(CONFIG) trip --corner ff_cold,ss_hot --samples 200 -j $(JOBS) --out $(BUILD)/mc
 
 test: pytest signoff
 

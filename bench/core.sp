@@ -38,6 +38,6 @@ meas tran t_trip when v(flag)=$&half rise=1 from=3u
 meas tran i_trip find i(vload) at=t_trip
 meas tran i_in avg i(viin) from=2u to=3u
 let ratio = i_trip / i_in
-print ratio
+print ratio i_trip i_in
 .endc
 .end

@@ -36,7 +36,7 @@ foreach degrees 0 90 180 270
   meas tran t_ripple when v(flag)=$half_value rise=1 from=3u
   meas tran i_ripple find i(vload) at=t_ripple
   let shift = abs(i_ripple - $clean_value) / $clean_value * 100
-  echo "shift_pct_at_${degrees}_deg = $&shift"
+  echo "shift_pct_phase_$degrees = $&shift"
   if shift > $shift_worst
     set shift_worst = $&shift
   end

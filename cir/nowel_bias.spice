@@ -20,6 +20,11 @@ XMP2B NCAS BP ncas_mid PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4
 * This keeps the unit drains 0.16 to 0.28 V above VSS over the corners.
 XMN2 NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* NCAS decoupling, 0.5 pF. Each time FLAG falls, finger 13's gate switches share
+* charge with this 0.47 uA line, and without it the 48 mV dip let SNS rebound
+* past OUT, so FLAG chattered at the release at ss_cold and ff_cold.
+XCNC NCAS VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
 * PCAS leg, two BN units in series, 0.46 uA
 XMN3A pcas_mid BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3B PCAS BN pcas_mid VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

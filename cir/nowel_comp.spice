@@ -1,8 +1,9 @@
 * NOWEL comparator: SNS against OUT, FLAG = FLAG_RAW and FLAG_VALID
 .subckt nowel_comp PVIN VSS PD SNS OUT BN CSOUT FLAG_VALID FLAG FLAGB RSW
 
-* SNS to OUT resistor: 200 kohm takes the sense node's time constant from about
-* 150 ns to 15 ns. It carries nothing at the decision point (SNS = OUT), and gives
+* SNS to OUT resistor: 200 kohm sets the sense node's time constant, about 25 ns
+* with the 71 fF of wiring that SNS carries in the drawn core. It carries nothing
+* at the decision point (SNS = OUT), and gives
 * 10 mV of input per 1 % of trip, which is also how the comparator offset reaches
 * the trip. Opened in power-down by an lvt switch, since a
 * plain pfet_01v8 is off with OUT at 1.02 V at ss_cold. L 2 keeps its off leakage
@@ -10,7 +11,7 @@
 XRS SNS RSW VSS sky130_fd_pr__res_high_po_0p35 l=200
 XMRS RSW PD OUT PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 1.5 uA a side; W 2 L 1 keeps C_SNS near 10 fF
+* input pair, 2 uA a side; W 2 L 1 puts about 4 fF of gate on SNS
 XMN1 D1 SNS TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 D2 OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

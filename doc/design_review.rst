@@ -259,3 +259,86 @@ extracted core unless the row says otherwise.
      - Notes corrected, the mirror file described as it is, and a behaviour
        note added to the README.
      - Reading.
+
+Review of the drawn core
+------------------------
+
+The changes made while the core was drawn were reviewed by a reviewer who had
+no part in them, working from the specification, the plan, the earlier
+reviews and a written list of the changes: the awake benches' FLAG_VALID, the
+``short_host`` row, the comparator's new sizes, the RSW net for the
+power-down bench, the drawn core with its extraction, and the wiring estimates
+between blocks. The reviewer ran the project's benches on the extracted core,
+some with a finer time step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - FLAG chatters at the release at ss_cold and ff_cold. With a 0.2 ns step
+       the trip bench showed 32 to 48 FLAG edges at ff_cold and 36 to 44 at
+       ss_cold, the last fall 25.8 and 27.7 % below the trip. Each fall
+       reconnects finger 13's gate to NCAS, and the charge taken by both gate
+       switches pulls NCAS down 48 mV, so SNS rebounds past OUT.
+     - serious
+     - 0.5 pF of MIM capacitance on NCAS in the master bias. The reviewer's
+       0.5 pF trial gave one clean edge at both corners.
+     - ``release_falls`` (new bench ``release``) at every corner and
+       dropout: one fall everywhere, 17 to 23 before the fix.
+   * - 2
+     - The release row cannot see finding 1, because the trip bench runs at a
+       5 ns step, which damps the loop, and reads the first fall only.
+     - moderate
+     - A release bench at 0.2 ns that counts FLAG's falls on a falling ramp,
+       with a row that fails on more than one, and stub tests with a
+       chattering stand-in.
+     - ``release_falls``; ``tests/test_benches.py``.
+   * - 3
+     - The plan's 70 ns lag budget no longer holds on the extracted core: at
+       ss_hot and 0.6 V dropout the lag is 80 to 82 ns on the trip edge and
+       70 to 73 ns on the release edge, with 71 fF of wiring on SNS against
+       the plan's 30 fF for the whole node. The release there is 11.2 %, and
+       up to 11.45 % over 200 mismatch samples, against 12 %.
+     - minor
+     - Recorded. Routing SNS above the mirror instead of between the cascode
+       rows would cut its wiring and buy about 0.5 % of release.
+     - ``release`` at ss_hot; ``make mc``.
+   * - 4
+     - Comments in ``nowel_comp`` still gave the old pair current (1.5 uA a
+       side), C_SNS near 10 fF and a 15 ns sense-node time constant.
+     - minor
+     - Comments now give 2 uA a side and the drawn node's figures.
+     - Reading.
+   * - 5
+     - The README gave no least host gate drive, still said about 15 uA while
+       on, and said no figure came from an extracted layout.
+     - minor
+     - README rewritten with host conditions (25 uA or more of gate drive)
+       and the extracted core's figures.
+     - Reading.
+   * - 6
+     - Two measurements that the project writes had no test: the core bench's
+       current ratio and the ripple bench's worst of four phases.
+     - minor
+     - Stub tests: a stand-in core with a known trip time, and a stand-in
+       whose trip follows PV_IN with either sign.
+     - ``tests/test_benches.py``.
+
+Checked and found sound in the same review, by simulation on the extracted
+core: the trip at every corner and dropout; the release figure against a
+finer step; 30 mismatch samples at ff_cold and ss_hot; the quiet current; the
+common-source stage's leakage at ff_hot (0.23 uA against the 2 uA sink) and
+its offset (about 0.1 % of trip); no transient operating point in 118 awake
+runs; the power-down reading across the SNS resistor; both short rows;
+start-up, the V/I and host loop margins; wake-up at load ratio 0.96; ripple;
+the core configuration with its LVS fault; and the CSOUT wiring estimate (10
+to 40 fF moves the release by 0.3 %). By reading the placement: the mirror's
+centroids and dummies. By reasoning: the IR drop in the sense unit's source
+inside the core, about 16 uV. The drop on PVIN to the 992 pass units outside
+the core is not checked, because the top level is not drawn.

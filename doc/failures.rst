@@ -147,3 +147,57 @@ Layout rules met while drawing the core
   stood 0.24 um apart and failed met4 spacing though they are one net. The
   core's own spacing check now holds shapes of one net to the rule unless they
   touch, and the mirror's risers step out past the comparator's.
+
+Trip spread past 6.75 mA at the ss MOS, low resistor crossing
+-------------------------------------------------------------
+
+The crossing runs (``make crossings``) pair the slow transistors with low
+resistors, a combination the locked corners never make. On the extracted core
+the mean and 3 sigma of 30 trip samples there came to 6.76 mA at 0.6 V
+dropout, against 6.75 mA. The kit narrows the poly with the MOS corner, so a
+res_high_po W 0.35 L 200 reads 160 kohm at ss against 171 kohm at ff with the
+same low resistor corner at -40 C, and the locked corners, which pair ss with
+high resistors, hide the effect. The trip window was also lopsided before: the
+resistor corners move the ladder by +13.7 % and -14.9 %, so the trip spreads
+further up than down.
+
+The ladder segments were lengthened from L 48.8 to L 51.3, which raises the
+ladder 5 % to 525 kohm and puts the typical trip at 4.84 mA. The same crossing
+then gave 6.45 mA, and the lowest crossing (ff MOS, high resistors, 125 C)
+3.69 mA against 3.25 mA. Both crossings stay in CI as the row
+``trip_mismatch_crossing`` of their own configuration.
+
+Start-up bench could not read the drawn mirror
+----------------------------------------------
+
+The start-up bench summed the thirteen finger cascode currents by device name,
+and the extracted core renumbers its devices, so every run gave no value. It
+now reads I_REF from a replica output unit in the bench, 65 copies of one
+bottom unit and cascode whose gates and drain copy the macro's mirror gate,
+NCAS and SNS. A first version read the replica's current through a 0 V source
+in series with its copied drain. The junction charge made that current swing
+0.4 % from one time point to the next, and once past 1 % at ff_cold, which
+gave 5.1 us instead of 2.2 us. The replica's channel current has no such
+term. On the schematic core the replica gives 2.20 to 2.90 us over the five
+corners, against 2.1 to 2.8 us from the device currents in the first cut.
+
+FLAG chatter at the release at the cold corners
+-----------------------------------------------
+
+The review of the drawn core ran the trip bench with a 0.2 ns step and found
+FLAG toggling 30 to 80 times at the release at ss_cold and ff_cold, for about
+1 us, with the last fall as low as 3.26 mA (27.7 % below the trip). When FLAG
+falls, finger 13's cascode gate is reconnected from VSS to NCAS, and while
+FLAGB and FLAG cross, both gate switches conduct. The charge they take pulled
+the 0.47 uA NCAS line down by 48 mV, every finger lost current for a few ns,
+SNS rebounded past OUT and the comparator tripped again, about every 45 ns.
+The trip bench's 5 ns step damps the loop, and its measure reads the first
+fall only, so the release row never saw it. The schematic core chattered too,
+and the faster comparator made it worse.
+
+NCAS now carries 0.5 pF of MIM capacitance in the master bias. The new
+release bench (``bench/release.sp``, 0.2 ns step, load ramped down through the
+release) counts FLAG's falls, and the project's row ``release_falls`` holds
+them to one at every corner and dropout. Before the capacitor it counted 17 to
+23 falls at ss_cold and ff_cold; with it, one fall everywhere. Start-up at
+ss_hot rose from 2.95 to 3.56 us (limit 7 us).

@@ -25,7 +25,7 @@ BENCH_PARAMETERS = {"vdd": 1.8, "dropout": 0.2, "iload_ma": 0.0, "load_ratio": 1
 # Stand-in macro of tests/cases/nowel_stub.spice
 STUB = {"trip_ma": 4.0, "release_pct": 10.0, "delay_us": 0.001, "flag": 1,
         "idd_ua": 12.0, "idd_ua_per_ma": 0.0, "ipd_ua": 0.3, "stall_us": 1000.0,
-        "switch_ua": 0.0}
+        "switch_ua": 0.0, "chatter": 0, "supply_per_v": 0.0, "trip_us": 5.5}
 
 
 class Run(NamedTuple):
@@ -34,12 +34,12 @@ class Run(NamedTuple):
     status: int
 
 
-def simulate(folder, deck, macro="nowel_stub.spice", bench=None, root=None, **stub):
+def simulate(folder, deck, macro="nowel_stub.spice", cell="nowel", bench=None, root=None, **stub):
     for name in ("bench", "cir"):
         (folder / name).mkdir()
     for name in ("env.inc", "seq_cosim.inc", "short.inc"):
         shutil.copy(BENCH / name, folder / "bench" / name)
-    shutil.copy(CASES / macro, folder / "cir" / "nowel.spice")
+    shutil.copy(CASES / macro, folder / "cir" / f"{cell}.spice")
 
     # ngspice hands the sequencer path on as "$root/...", relative to the working folder
     if root is not None:
@@ -94,6 +94,65 @@ def test_trip_inverted_flag(tmp_path):
 
     assert not near(figures, "trip_ma", 4.0, 0.1)
     assert not near(figures, "release_pct", 10.0, 2.0)
+
+
+def test_release_single_fall(tmp_path):
+    figures = simulate(tmp_path, "release.sp", trip_ma=4.0, release_pct=10.0).figures
+
+    assert figures["falls"] == 1
+    assert figures["release_ma"] == pytest.approx(3.6, abs=0.05)
+
+
+def test_release_chatter_counted(tmp_path):
+    # about 0.36 us inside the chatter band at 1 mA/us, so three or four extra falls
+    figures = simulate(tmp_path, "release.sp", trip_ma=4.0, release_pct=10.0, chatter=1).figures
+
+    assert 3 <= figures["falls"] <= 6
+    assert 3.55 < figures["release_ma"] < 3.96
+
+
+def test_release_flag_never_rising_gives_no_figure(tmp_path):
+    figures = simulate(tmp_path, "release.sp", flag=0).figures
+
+    assert "falls" not in figures
+
+
+# Core current ratio
+
+def test_core_ratio(tmp_path):
+    # The stand-in core raises FLAG at 5.5 us, when the ramp is at 5.0 mA
+    figures = simulate(tmp_path, "core.sp", macro="nowel_core_stub.spice", cell="nowel_core").figures
+
+    assert figures["i_trip"] == pytest.approx(5.0e-3, abs=0.01e-3)
+    assert figures["ratio"] == pytest.approx(figures["i_trip"] / figures["i_in"], rel=1e-3)
+    assert figures["ratio"] == pytest.approx(5000, rel=0.05)
+
+
+def test_core_flag_never_rising_gives_no_ratio(tmp_path):
+    figures = simulate(tmp_path, "core.sp", macro="nowel_core_stub.spice", cell="nowel_core",
+                       trip_us=100.0).figures
+
+    assert "ratio" not in figures
+
+
+# Ripple on PV_IN
+
+@pytest.mark.parametrize("supply_per_v", [0.2, -0.2])
+def test_ripple_worst_phase(tmp_path, supply_per_v):
+    # The stand-in trip moves 0.2 % per 10 mV of PV_IN, so 50 mV of ripple amplitude shifts it
+    # by up to 1 %. Either sign must give the largest of the four phases.
+    run = simulate(tmp_path, "ripple.sp", supply_per_v=supply_per_v)
+    phases = [float(value) for value in re.findall(r"^shift_pct_phase_\d+ = (\S+)$", run.log, re.M)]
+
+    assert len(phases) == 4
+    assert run.figures["shift_pct"] == pytest.approx(max(phases), rel=1e-6)
+    assert 0.3 < run.figures["shift_pct"] < 1.2
+
+
+def test_ripple_without_supply_sensitivity(tmp_path):
+    figures = simulate(tmp_path, "ripple.sp").figures
+
+    assert figures["shift_pct"] < 0.15
 
 
 # Short at OUT
@@ -155,7 +214,7 @@ def test_flag_never_rising_gives_no_figure(tmp_path, deck, bench, names):
         assert name not in figures
 
 
-@pytest.mark.parametrize("deck", ["trip.sp", "short.sp", "quiet.sp", "powerdown.sp"])
+@pytest.mark.parametrize("deck", ["trip.sp", "short.sp", "quiet.sp", "powerdown.sp", "release.sp", "ripple.sp"])
 def test_missing_macro_fails(tmp_path, deck):
     run = simulate(tmp_path, deck, macro="nowel_empty.spice")
 

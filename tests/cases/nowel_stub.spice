@@ -12,14 +12,21 @@ Bsense sense VSS V = 2 * ln(1 + exp(min(max(V(PVIN, CTRL) - 0.45, -1), 2) / 0.02
 
 * Trip latch
 * It is held clear at the operating point, because the feedback makes it bistable there.
-Blatch latch VSS V = time > 0 && (V(sense) > {stub_trip_ma}
-+ || (V(latch_d) > 0.5 && V(sense) > {stub_trip_ma} * (1 - {stub_release_pct} / 100))) ? 1 : 0
+* The trip moves by stub_supply_per_v for each volt of PV_IN away from vdd.
+Btrip trip VSS V = {stub_trip_ma} * (1 + {stub_supply_per_v} * (V(PVIN, VSS) - {vdd}))
+Blatch latch VSS V = time > 0 && (V(sense) > V(trip)
++ || (V(latch_d) > 0.5 && V(sense) > V(trip) * (1 - {stub_release_pct} / 100))) ? 1 : 0
 Rlatch latch latch_d 1k
 Clatch latch_d VSS 1p
 
 * Gating and polarity (stub_flag 1 normal, -1 inverted, 0 held low)
 Braw raw VSS V = (V(FLAG_VALID, VSS) > V(PVIN, VSS) / 2 ? 1 : 0)
-+ * ({stub_flag} > 0 ? V(latch) : {stub_flag} < 0 ? 1 - V(latch) : 0)
++ * ({stub_flag} > 0 ? V(latch) : {stub_flag} < 0 ? 1 - V(latch) : 0) * V(chatter)
+
+* Chatter (stub_chatter 1): within 10 % above the release point FLAG is gated by a 10 MHz
+* square wave, so it falls several times on a falling ramp
+Bchatter chatter VSS V = {stub_chatter} > 0 && V(sense) < V(trip) * (1 - {stub_release_pct} / 100) * 1.1
++ ? (sin(6.2832e7 * time) > 0 ? 1 : 0) : 1
 
 * FLAG delay
 * A matched lossless line delays FLAG by exactly stub_delay_us and halves its level.

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Check that every bench run of a sign-off simulated the drawn cells from their extraction."""
+
+import argparse
+import sys
+from pathlib import Path
+
+
+def runs(folder):
+    """The cells file of each bench run under a sign-off folder."""
+    return sorted((folder / "spec").glob("*/*/cells.spice"))
+
+
+def extracted(cells_file, cell):
+    """True when the run's cells file carries the cell as extracted by Magic."""
+    heading = f"* {cell}, extracted by Magic"
+    with open(cells_file) as lines:
+        return any(line.strip() == heading for line in lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="sign-off folder, such as build/signoff/nowel")
+    parser.add_argument("cells", nargs="+", help="cells that must be extracted in every run")
+    args = parser.parse_args(argv)
+
+    found = runs(args.folder)
+    if not found:
+        print(f"check_extracted: no bench runs under {args.folder}", file=sys.stderr)
+        return 1
+
+    status = 0
+    for cell in args.cells:
+        schematic = [path for path in found if not extracted(path, cell)]
+        print(f"{args.folder.name}: {cell} extracted in {len(found) - len(schematic)} of {len(found)} runs")
+        for path in schematic:
+            print(f"  from its schematic: {path.parent}", file=sys.stderr)
+        status |= bool(schematic)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
