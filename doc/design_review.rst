@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and worked only from the specification and the plan. The table keeps each
 finding with its failing case, severity, fix and the test or run that covers
-it. Figures are from the whole sign-off run recorded in the README (schematic
-transistors, five corners, both dropouts).
+it. Figures in the first three tables are from the first cut's whole sign-off
+run (commit 3cf26d3, schematic transistors, five corners, both dropouts), and
+later sections name their own runs.
 
 First review of the plan
 ------------------------
@@ -100,7 +101,8 @@ First review of the plan
      - moderate
      - Rows with the same bench and conditions share their runs. Faults are
        aimed at short rows.
-     - The whole sign-off run takes about 2 minutes on 8 cores (README).
+     - The first cut's whole sign-off took about 2 minutes on 8 cores. With the
+       drawn core and the release bench, CI takes about 10 minutes (README).
 
 Second review of the plan
 -------------------------
@@ -216,7 +218,10 @@ extracted core unless the row says otherwise.
        inverter, as the sequencer would, so the loop is open at the operating
        point. The gmin of 1e-10 S is gone. The host model is unchanged.
      - Trip runs of every corner, dropout and 30 samples on the schematic
-       (310 runs): none fell back. The whole run recorded in the README.
+       (310 runs): none fell back. In the CI run recorded in the README no run
+       of the design fell back; three wake runs of the planted fault
+       ``core_valid_tied_high`` did, since that fault closes the FLAG loop
+       at the operating point again.
    * - 2
      - Short from no load with a weak host. The pass array is in weak
        inversion, so FLAG waits for the host to pull CTRL down. With 20 uA of
@@ -224,13 +229,14 @@ extracted core unless the row says otherwise.
      - moderate
      - The least host gate drive for the row, 25 uA, is stated in the README's
        host conditions and kept as the project's row ``short_host``.
-     - ``short_host`` at every corner: 0.81 us at ss_cold from no load.
+     - ``short_host`` at every corner: 0.80 us at ss_cold from no load.
    * - 3
      - The bench tests skipped when ngspice, the kit, make or iverilog was
        missing, so a broken machine passed.
      - moderate
      - Each such test now fails and names what is missing.
-     - ``tests/test_benches.py`` with ``PDK_ROOT`` unset: 21 errors.
+     - ``pytest tests`` with ``PDK_ROOT`` unset: 31 errors and 2 failures,
+       none skipped.
    * - 4
      - Devices were sized from gm/ID tables only; the specification asks for
        delay tables too.

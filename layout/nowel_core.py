@@ -116,8 +116,8 @@ def draw():
                                 slice_pads["SNS"][0][1] - comp_sns[1])
 
     # SNS and OUT side by side, straight across the gap
-    (sns_a, sns_b), (out_a, out_b) = (slice_pads["SNS"][0], comp_pads["SNS"][0]), \
-        (slice_pads["OUT"][0], comp_pads["OUT"][0])
+    sns_a, sns_b = slice_pads["SNS"][0], comp_pads["SNS"][0]
+    out_a, out_b = slice_pads["OUT"][0], comp_pads["OUT"][0]
     for net, a, b in (("SNS", sns_a, sns_b), ("OUT", out_a, out_b)):
         route.land(net, *a)
         route.land(net, *b)
@@ -128,14 +128,14 @@ def draw():
 
     # Mirror under both, with its SNS pad straight below the SNS drop
     mirror = nowel_mirror.draw(labels=False)
-    (_, _), (_, mirror_y1) = mirror[0].bounding_box()
-    mirror_sns = mirror[1]["SNS"][0]
+    mirror_top = mirror[0].bounding_box()[1][1]
+    mirror_sns_x = mirror[1]["SNS"][0][0]
     channel_nets = ["VSS", "FLAGB", "FLAG"]
     upper_bottom = min(slice_box[1], comp_box[1])
     channel_top = upper_bottom - GAP
     channel_bottom = channel_top - TRUNK_PITCH * (len(channel_nets) + 1)
-    mirror_box, mirror_pads = place(core, mirror, sns_drop[0] - mirror_sns[0],
-                                    channel_bottom - GAP - mirror_y1)
+    mirror_box, mirror_pads = place(core, mirror, sns_drop[0] - mirror_sns_x,
+                                    channel_bottom - GAP - mirror_top)
 
     # SNS down to the mirror in met4
     route.up("SNS", *sns_drop)

@@ -50,7 +50,7 @@ def plot(gds, output, cell_name=None, width_in=7.0):
     axes.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6, frameon=False)
     figure.tight_layout()
-    figure.savefig(output, dpi=150)
+    figure.savefig(output, dpi=100)
     plt.close(figure)
 
 

@@ -2,7 +2,7 @@
 
 NOWEL is an overcurrent detector hard macro for the 1.8 V PMOS low-dropout
 regulators of a SKY130 power-management chip. It flags a 5 mA load to within
-+-35 % untrimmed over corners, mismatch and -40 to 125 C, draws about 15 uA
++-35 % untrimmed over corners, mismatch and -40 to 125 C, draws about 17 uA
 while on and only leakage in power-down, and is blanked after wake-up by a
 small SystemVerilog sequencer.
 
@@ -14,9 +14,11 @@ than the pass units to carry I_REF, so SNS sits below OUT. Above it SNS rises
 past OUT and the comparator trips. The threshold depends on geometry and I_REF
 alone.
 
-I_REF comes from a V/I converter (VREF across a 500 kohm poly ladder) and a
+I_REF comes from a V/I converter (VREF across a 525 kohm poly ladder) and a
 1:5 cascoded NMOS mirror with thirteen equal output fingers. While FLAG is
-high one finger is off, so FLAG releases 1/13 below the trip current.
+high one finger is off, so FLAG releases 1/13 below the trip current. The
+ladder sits 5 % above 500 kohm, which puts the typical trip at 4.84 mA,
+because the resistor corners spread the trip further up than down.
 
 ```
  PVIN ──┬───────────────┬──────────────────────────────────── detector supply
@@ -31,48 +33,136 @@ high one finger is off, so FLAG releases 1/13 below the trip current.
  PD ────► power-down clamps          CLK, RST_N, PD ─► sequencer ─► FLAG_VALID
 ```
 
+The sensing core (`nowel_core`: the sense slice, the mirror and the
+comparator) is drawn by a gdstk script from device cells of the kit's Magic
+generator, and every row below simulates its extracted netlist. The V/I
+converter, the master bias, the power-down switches and the rest of the pass
+array stay schematic, with estimated wiring between the blocks.
+
+![nowel_core layout](doc/nowel_core_layout.png)
+
+The core measures 104.2 x 143.4 um (14,950 um2 by the sign-off's area
+figure), most of it the mirror's 7 x 19 array of W 2 L 8 units with a ring of
+dummies, in which every finger's five units and the input's thirteen have
+their centroid on the array's centre. The slice (D P P P P S P P P P D in one
+well) sits top left, and the comparator to its right, so that SNS and OUT
+cross to the input pair side by side. The plot is made by
+`python3 tools/layout_png.py build/gds/nowel_core.gds doc/nowel_core_layout.png`.
+
+## Pins and host conditions
+
+| Pin | Direction | Use |
+|---|---|---|
+| PVIN | supply | 1.62 to 1.98 V; pass and sense sources, detector supply |
+| VSS | ground | every detector current returns here |
+| CTRL | input | pass gate, driven by the host LDO's error amplifier |
+| OUT | output | regulator output, PVIN - 0.2 V to PVIN - 0.6 V |
+| VREF | input | 0.5 V from the chip reference, no DC load |
+| IBIAS | input | 1 uA master bias, sunk |
+| PD | input | power-down, active high |
+| FLAG_VALID | input | from the sequencer (`rtl/nowel_seq.sv`), 16 clocks of 2 MHz after the synchronised release of PD |
+| FLAG | output | overload: FLAG_RAW and FLAG_VALID |
+
+The figures below hold for this host. The benches model it in `bench/env.inc`.
+
+| Host condition | Value |
+|---|---|
+| Error amplifier drive into CTRL | at least 25 uA, rail to rail. The short row from no load waits for the host to pull CTRL down: 0.80 us at 25 uA and 1.00 us at 20 uA at ss_cold (limit 1 us) |
+| Output capacitor | 1 nF with 100 ohm in series; the host loop keeps 66 degrees or more at 0.5, 5 and 7.5 mA |
+| VREF source resistance | 1 kohm |
+| Clock | 2 MHz with 2 ns edges |
+
 ## Results
 
-Every row of the specification, from one whole sign-off run on schematic
-transistors (`signoff run signoff/nowel.toml` on commit `3cf26d3`,
-2026-12-23). "Worst" is the worst figure over the five corners (tt, ss_hot,
-ss_cold, ff_cold, ff_hot) and both dropouts, with mismatch where the row
-asks for it. No figure here comes from an extracted layout or from the model.
-The same run gives the ladder voltage against VREF (loop bench) as -0.03 to
-+0.66 mV, and the host loop's phase margin at 0.5, 5 and 7.5 mA as 66 degrees
-or more at every corner.
+Every row of the specification and of the project's own configuration. The
+extracted column comes from the CI run of commit `9ed244a` on a clean clone
+(`make test`, 2026-12-24), with `nowel_core` extracted by Magic in all 397 bench
+runs of `signoff/nowel.toml` and the other blocks schematic. The schematic
+column comes from `signoff sim signoff/nowel.toml ... --schematic` on commit
+`75336a9`, with the same circuits and the core simulated from its SPICE
+netlist. "Worst" is the worst figure over the five corners (tt, ss_hot,
+ss_cold, ff_cold, ff_hot) and both dropouts, with 30 mismatch samples where
+the row asks for them. No figure comes from the model, which is not built yet.
 
-| Row | Limit | tt | Worst | Status |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
+|---|---|---|---|---|---|---|
+| trip_tt: trip current at tt | 3.25 to 6.75 mA | 4.81 mA | (tt only) | 4.84 mA | (tt only) | met |
+| trip: trip current, every corner and dropout | 3.25 to 6.75 mA | 4.81 mA | 4.13 (ss_hot) to 5.62 mA (ff_cold) | 4.84 mA | 4.15 (ss_hot) to 5.64 mA (ff_cold) | met |
+| trip_mismatch: mean and 3 sigma of 30 samples | 3.25 to 6.75 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA (ff_cold) | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | met |
+| release: release below the trip | 3 to 12 % | 9.2 % | 9.8 % (ss_hot, 0.6 V) | 10.2 % | 11.2 % (ss_hot, 0.6 V) | met |
+| release_falls (project): FLAG falls at the release, 0.2 ns step | at most 1 | 1 | 1 | 1 | 1 | met |
+| stability: V/I loop phase margin | at least 55 deg | 78 deg | 76 deg (ff_hot) | 79 deg | 76 deg (ff_hot) | met |
+| quiet: supply current, load at 95 % of the trip | at most 20 uA | 16.7 uA | (tt only) | 16.7 uA | (tt only) | met |
+| powerdown: current in power-down | at most 1 uA | 0.006 uA | 0.023 uA (ff_hot) | 0.006 uA | 0.024 uA (ff_hot) | met |
+| startup: I_REF settled to 1 % | at most 7 us | 2.9 us | 3.4 us (ss_hot) | 3.1 us | 3.6 us (ss_hot) | met |
+| wake_time: FLAG_VALID after PD release | at most 10 us | 8.84 us | 8.96 us (ff_hot) | 8.81 us | 9.00 us (ss_hot) | met |
+| wake_correct: wrong FLAG samples while valid (load 0.5, 0.96, 1.5 of trip) | 0 | 0 | 0 | 0 | 0 | met |
+| short: FLAG after a 1 ohm short, from no load and 2.5 mA | at most 1 us | 0.18 us | 0.21 us (ss_cold, no load) | 0.22 us | 0.22 us (ss_cold, no load) | met |
+| short_host (project): the same with 25 uA of host drive | at most 1 us | 0.21 us | 0.77 us (ss_cold, no load) | 0.34 us | 0.80 us (ss_cold, no load) | met |
+| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | | | 3.74 (ff_rc_high_hot) to 6.52 mA (ss_rc_low_cold) | met |
+| core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | | | 5070 to 5075 | 5070 to 5086 (ss_hot) | met |
+| model_agreement: model against transistors | at most 3 % | | | | | pending: model not built |
+| seq_bench: sequencer bench failures | 0 | | | | | pending: bench not built |
+| seq_reset: unknown outputs after reset | 0 | | | | | pending: test not built |
+| seq_setup_slack, seq_hold_slack: slack at slow and fast corners | at least 0 ns | | | | | pending: flow not built |
+| seq_routing: routing and DRC violations | 0 | | | | | pending: flow not built |
+| trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | missed, stretch |
+| ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN, worst of four phases | at most 4 % | 0.42 % | 0.49 % (ss_cold) | 0.41 % | 0.44 % (ss_cold) | met, stretch |
+
+The trip_mismatch_crossing figures come from `signoff run
+signoff/nowel_crossing.toml` on commit `75336a9`; the CI run of `9ed244a` ran
+that row at its first corner only, a fault in the configuration that
+`75336a9` mends. The core_ratio figures come from the same CI run as the
+extracted column. Where a row has two dropouts, the tt columns give the worse
+of the two; for the mismatch rows they give mean - 3 sigma to mean + 3 sigma.
+
+The same CI run gives the ladder voltage against VREF (loop bench) as -0.02
+to +0.68 mV, and the host loop's phase margin as 66 degrees or more at every
+corner. The core's own configuration (`signoff/nowel_core.toml`) passes DRC in
+both decks and LVS, and holds the core's current ratio (OUT current at the
+trip over the mirror input current) to 5070 to 5086 against a band of 4750 to
+5250 around the nominal 5000. The band takes the core's own error terms at
+their nominal values (sense-to-pass error, mirror ratio, comparator offset
+and the trip lag on the 1 mA/us ramp), with room for the layout's parasitics.
+
+Outside CI, `make mc` runs the trip bench with 200 mismatch samples at the
+two binding corners on the extracted core. On commit `75336a9` (`make mc
+JOBS=6`, 15 min) it gave:
+
+| Corner | Trip sigma | Samples, both dropouts | Mean and 3 sigma | Release over the samples |
 |---|---|---|---|---|
-| trip_tt: trip current at tt | 3.25 to 6.75 mA | 5.08 mA | (tt only) | met |
-| trip: trip current, every corner and dropout | 3.25 to 6.75 mA | 5.08 mA | 4.35 (ss_hot) to 5.92 mA (ff_cold) | met |
-| trip_mismatch: mean and 3 sigma of 30 samples | 3.25 to 6.75 mA | 4.73 to 5.46 mA | 4.08 (ss_hot) to 6.42 mA (ff_cold) | met |
-| release: release below the trip | 3 to 12 % | 9.8 % | 10.6 % (ss_hot, 0.6 V) | met |
-| stability: V/I loop phase margin | at least 55 deg | 78 deg | 76 deg (ff_hot) | met |
-| quiet: supply current, load at 95 % of the trip | at most 20 uA | 15.0 uA | (tt only) | met |
-| powerdown: current in power-down | at most 1 uA | 0.006 uA | 0.023 uA (ff_hot) | met |
-| startup: I_REF settled to 1 % | at most 7 us | 2.4 us | 2.8 us (ss_hot) | met |
-| wake_time: FLAG_VALID after PD release | at most 10 us | 8.59 us | 8.93 us (ss_cold) | met |
-| wake_correct: wrong FLAG samples while valid (load 0.5, 0.96, 1.5 of trip) | 0 | 0 | 0 | met |
-| short: FLAG after a 1 ohm short | at most 1 us | 0.22 us | 0.22 us (tt, from no load) | met |
-| model_agreement: model against transistors | at most 3 % | | | pending: model not built |
-| seq_bench: sequencer bench failures | 0 | | | pending: bench not built |
-| seq_reset: unknown outputs after reset | 0 | | | pending: test not built |
-| seq_setup_slack, seq_hold_slack: slack at slow and fast corners | at least 0 ns | | | pending: flow not built |
-| seq_routing: routing and DRC violations | 0 | | | pending: flow not built |
-| trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.73 to 5.46 mA | 4.08 to 6.42 mA (ff_cold) | missed, stretch |
-| ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN | at most 4 % | 0.49 % | 0.53 % (ss_cold) | met, stretch |
+| ff_cold | 0.165 mA (2.9 %) | 5.27 to 6.27 mA | up to 6.16 mA | 8.9 to 9.8 % |
+| ss_hot | 0.092 mA (2.2 %) | 3.95 to 4.52 mA | down to 3.89 mA | 10.1 to 11.5 % |
+
+Both ends stay inside 3.25 to 6.75 mA; the stretch band of 4.0 to 6.0 mA is
+missed at both.
 
 Pending rows and parts, with their reasons, are listed in `signoff/pending`,
 which CI prints after every run.
+
+## Behaviour notes
+
+- A load step that overshoots the pass current past the trip can leave FLAG
+  set while the load then sits inside the hysteresis band, because FLAG
+  releases only 1/13 below the trip. A step from 0 to 4.0 mA in 10 ns at
+  ss_hot and 0.2 V dropout held FLAG until the load was removed.
+- FLAG is FLAG_RAW gated by FLAG_VALID inside the core, and finger 13 follows
+  FLAG, so during the wake-up blank all thirteen fingers stay on and the
+  detector wakes up judging the load against the trip point.
+- The short to ground is seen through the pass current, so its delay from no
+  load depends on how fast the host pulls CTRL down (host conditions above).
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make trip` | trip bench at tt, both dropouts; prints the trip current |
-| `make test` | pytest on the project's Python, then `signoff run signoff/nowel.toml` whole, then the pending list |
+| `make test` | pytest on the project's Python, then `signoff run` on each configuration in `signoff/`, the extracted-core check, and the pending list |
+| `make gds` | the core's layout, `build/gds/nowel_core.gds` |
+| `make mc` | trip bench with 200 mismatch samples at ff_cold and ss_hot, outside CI |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
 | `make gmid` | gm/ID tables of every device type at the five corners, in `build/gmid/` |
+| `make delay` | delay tables of the L 0.5 inverter and the comparator's stages at the five corners, in `build/delay/` |
 
 `make test` is the test command that CI runs (`.ci/run`).
 
@@ -80,16 +170,23 @@ The project needs `signoff`, the sign-off tool installed on the machine.
 It runs every bench at every corner and holds each figure to the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
-A whole `.ci/run` of commit `674fc4b` on a clean clone, with an empty HOME,
-took 2 min 29 s on 8 cores, of which `make test` took 148 s.
+Kind `models` does not check which blocks were simulated extracted, so
+`tools/check_extracted.py` reads every bench run after the sign-off and fails
+if one took `nowel_core` from its schematic. The sign-off table marks every
+row "met on the schematic" while any block is schematic; that is listed in
+`signoff/pending`. A whole `.ci/run` of commit `9ed244a` on a clean clone,
+with an empty HOME and `shared/` beside it, took 9 min 42 s on 8 cores, of
+which `make test` took 579 s.
 
 ## Files
 
 | Path | Holds |
 |---|---|
-| `cir/` | one hand-written SPICE subcircuit per block; `nowel.spice` is the top level. The regular finger list of `nowel_mirror` was typed out once by a short script and has been edited by hand since |
-| `bench/` | plain ngspice testbenches, one per bench that the specification's rows name |
+| `cir/` | one hand-written SPICE subcircuit per block; `nowel.spice` is the top level |
+| `layout/` | gdstk scripts: `kit.py` draws device cells with the kit's Magic generator, one script per block of the core, and `nowel_core.py` places and joins them |
+| `bench/` | plain ngspice testbenches, one per bench that the rows name; `crossings/` holds the crossing configuration |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
-| `tools/gmid.py` | gm/ID, current density, ft and output conductance sweeps |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review table and the design failures met so far |
+| `tools/` | gm/ID and delay sweeps, the extracted-core check, and the layout plot |
+| `signoff/` | the locked limits, the three configurations and the pending list |
+| `tests/` | pytest for the tools and the bench measurements (stand-in macros in `tests/cases/`), and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design failures met so far, and the crossing runs |
