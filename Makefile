@@ -11,6 +11,9 @@ CORE_CONFIG := signoff/nowel_core.toml
 CROSSING_CONFIG := signoff/nowel_crossing.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
+# cores for the runs outside CI (mc, delay, crossings)
+JOBS ?= 2
+
 # Sequencer for d_cosim (simulation="ivlng")
 SEQ_BUILD := $(BUILD)/seq
 SEQ_TOP   := nowel_seq_cosim
@@ -21,7 +24,7 @@ SEQ_VVP   := $(SEQ_BUILD)/nowel_seq.vvp
 CORE_GDS := $(BUILD)/gds/nowel_core.gds
 LAYOUT   := $(wildcard layout/*.py)
 
-.PHONY: all seq gds trip mc test pytest signoff gmid clean
+.PHONY: all seq gds trip mc test pytest signoff gmid delay crossings clean
 
 all: seq gds
 
@@ -70,9 +73,6 @@ gmid:
 	  mkdir -p $(BUILD)/gmid/$$corner; \
 	  cp $(BUILD)/signoff/nowel.sim.gmid/spec/gmid/$$corner/*.csv $(BUILD)/gmid/$$corner/; \
 	done
-
-.PHONY: delay crossings
-JOBS ?= 2
 
 # Delay tables at every corner, kept in build/delay/CORNER, then the slowest corner
 # of each figure. The drawn core's netlist is flat, so the tables take the schematic.
