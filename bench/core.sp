@@ -8,10 +8,8 @@ Vpd pd_src 0 0
 Rpd pd_src pd 1k
 xvalid pvin flag_valid valid_high
 
-* Mirror input from a kit PMOS mirror, read through its own 0 V source
-Iin pgate 0 1u
-XMPD pgate pgate pvin pvin sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO iin_src pgate pvin pvin sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mirror input from the bench's 1 uA kit PMOS mirror, read through its own 0 V source
+xrefs pvin 0 vref iin_src bench_refs
 Viin iin_src iin 0
 
 * Comparator bias: the master bias unit at 1 uA, and the cascode diode at 0.47 uA

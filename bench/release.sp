@@ -20,7 +20,6 @@ set num_threads=1
 save v(pvin) v(flag) i(vload)
 tran 0.2n 6.5u 0 0.2n
 let half = v(pvin)[0] / 2
-meas tran t_rise when v(flag)=$&half rise=1
 meas tran t_last when v(flag)=$&half fall=last from=2u
 meas tran i_last find i(vload) at=t_last
 
