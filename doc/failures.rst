@@ -201,3 +201,46 @@ release) counts FLAG's falls, and the project's row ``release_falls`` holds
 them to one at every corner and dropout. Before the capacitor it counted 17 to
 23 falls at ss_cold and ff_cold; with it, one fall everywhere. Start-up at
 ss_hot rose from 2.95 to 3.56 us (limit 7 us).
+
+Trip spread within +-20 % (stretch) out of reach
+------------------------------------------------
+
+The stretch row asks for the mean and 3 sigma of the trip inside 4.0 to
+6.0 mA at every corner. The best figure is the CI run of ``9ed244a`` on the
+extracted core: 3.95 mA at ss_hot and 6.13 mA at ff_cold (``make mc`` on
+``75336a9``, 200 samples: 3.89 and 6.16 mA). The band allows a ratio of 1.5
+between its ends, and these ends are 1.58 apart, so no ladder value can centre
+them. They already sit on either side of the band's geometric centre (4.90 mA).
+
+The term that binds is the ladder. Read with the same model headers as the
+trip runs, ten res_high_po_0p35 L 51.3 segments measure 52.0 kohm each at tt,
+60.7 kohm at ss_hot and 44.6 kohm at ff_cold. The MOS corner files move the
+poly width too, so the ladder alone spreads the trip by a ratio of 1.36 and
+leaves plus or minus 4.8 % for 3 sigma of mismatch, which is 9.2 % up and
+6.3 % down today. Most of the mismatch is the sense unit's own (W 16 L 1).
+
+We made three attempts, each a copy of ``ae76762`` with one change, run with
+``signoff sim signoff/nowel.toml trip`` at tt, ss_hot and ff_cold:
+
+1. Ladder of res_high_po alone, the res_generic_po segment replaced by a
+   res_high_po_0p35 L 5.0, since both poly resistors have a positive TC in
+   these models and the generic one the larger. Extracted core, no mismatch:
+   4.83 mA at tt, 4.155 at ss_hot and 5.625 at ff_cold, a ratio of 1.354
+   against 1.359. Not kept, because the gain is a tenth of what is needed.
+2. Ladder body of res_xhigh_po_0p35 L 7.1 (52 kohm a segment). Its model
+   card gives a TC of -1.47e-3/K, but its body resistance is an expression of
+   the branch voltage, and ngspice then ignores the card's TC: the segment
+   reads 147.3 kohm at -40, 27 and 125 C. Even with no drift its corners move
+   it by +-15 %, so the trip came out at 4.205 mA at ss_hot and 5.668 mA at
+   ff_cold, a ratio of 1.348. Not kept, because it gains nothing and its
+   temperature behaviour cannot be simulated here.
+3. Sense and pass units of W 16 L 2, on the schematic with 30 samples (run
+   with ``--schematic --samples 30``). The trip sigma at ff_cold fell from
+   0.11 to 0.076 mA, and the ends came to 3.99 mA at ss_hot and 5.85 mA at
+   ff_cold, a ratio of 1.47. The doubled gate, however, took the short row at
+   the least host drive to 1.67 us at ss_cold (limit 1 us) and the host loop's
+   phase margin to 52.6 deg at ff_hot. Not kept, because it would move the
+   host conditions for a stretch target, and the extracted core has shown a
+   wider spread at ff_cold than the schematic.
+
+The row stays printed as missed, with the figures above.
