@@ -237,7 +237,8 @@ We made three attempts, each a copy of ``ae76762`` with one change, run with
 3. Sense and pass units of W 16 L 2, on the schematic with 30 samples (run
    with ``--schematic --samples 30``). The trip sigma at ff_cold fell from
    0.11 to 0.076 mA, and the ends came to 3.99 mA at ss_hot and 5.85 mA at
-   ff_cold, a ratio of 1.47. The doubled gate, however, took the short row at
+   ff_cold. That still misses at ss_hot, but a ratio of 1.47 could be
+   centred in the band. The doubled gate, however, took the short row at
    the least host drive to 1.67 us at ss_cold (limit 1 us) and the host loop's
    phase margin to 52.6 deg at ff_hot. Not kept, because it would move the
    host conditions for a stretch target, and the extracted core has shown a
