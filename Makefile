@@ -11,7 +11,7 @@ CORE_CONFIG := signoff/nowel_core.toml
 CROSSING_CONFIG := signoff/nowel_crossing.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-# cores for the runs outside CI (mc, delay, crossings)
+# cores for the runs outside CI (mc, delay, crossings, plots)
 JOBS ?= 2
 
 # Sequencer for d_cosim (simulation="ivlng")
@@ -24,7 +24,7 @@ SEQ_VVP   := $(SEQ_BUILD)/nowel_seq.vvp
 CORE_GDS := $(BUILD)/gds/nowel_core.gds
 LAYOUT   := $(wildcard layout/*.py)
 
-.PHONY: all seq gds trip mc test pytest signoff gmid delay crossings clean
+.PHONY: all seq gds trip mc test pytest signoff gmid delay crossings plots clean
 
 all: seq gds
 
@@ -88,6 +88,20 @@ delay:
 # Corner crossings beyond the locked corners, outside CI
 crossings:
 	$(SIGNOFF) run bench/crossings/nowel_crossings.toml -j $(JOBS) --out $(BUILD)/crossings
+
+# Datasheet plots in doc/, from their own runs on the extracted core, outside CI.
+# The histogram reads a finished make mc from MC.
+PLOTS := $(BUILD)/plots
+MC    ?= $(BUILD)/mc
+
+plots: seq gds
+	$(SIGNOFF) sim $(CONFIG) trip --samples 30 -j $(JOBS) --out $(PLOTS)/trip_corners \
+	  --corner $$(echo $(CORNERS) | tr ' ' ',')
+	$(SIGNOFF) sim $(CONFIG) trip --corner tt --at temp=-40,125 --samples 30 -j $(JOBS) --out $(PLOTS)/trip_temp
+	$(SIGNOFF) sim $(CONFIG) trip_wave --corner tt,ss_hot,ff_cold --at dropout=0.6 -j $(JOBS) --out $(PLOTS)/trip_wave
+	$(SIGNOFF) sim $(CONFIG) wake_wave --corner tt --at dropout=0.2 -j $(JOBS) --out $(PLOTS)/wake_wave
+	$(PYTHON) tools/datasheet_plots.py --corners $(PLOTS)/trip_corners --temperatures $(PLOTS)/trip_temp \
+	  --hysteresis $(PLOTS)/trip_wave --wake $(PLOTS)/wake_wave --mismatch $(MC) --out doc
 
 clean:
 	rm -rf $(BUILD)

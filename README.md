@@ -161,6 +161,7 @@ which CI prints after every run.
 | `make gds` | the core's layout, `build/gds/nowel_core.gds` |
 | `make mc` | trip bench with 200 mismatch samples at ff_cold and ss_hot, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
+| `make plots` | the datasheet's plot runs and `tools/datasheet_plots.py`, outside CI; `MC=folder` names a finished `make mc` |
 | `make gmid` | gm/ID tables of every device type at the five corners, in `build/gmid/` |
 | `make delay` | delay tables of the L 0.5 inverter and the comparator's stages at the five corners, in `build/delay/` |
 
@@ -184,9 +185,9 @@ which `make test` took 579 s.
 |---|---|
 | `cir/` | one hand-written SPICE subcircuit per block; `nowel.spice` is the top level |
 | `layout/` | gdstk scripts: `kit.py` draws device cells with the kit's Magic generator, one script per block of the core, and `nowel_core.py` places and joins them |
-| `bench/` | plain ngspice testbenches, one per bench that the rows name; `crossings/` holds the crossing configuration |
+| `bench/` | plain ngspice testbenches, one per bench that the rows name; `crossings/` holds the crossing configuration and `plots/` the waveform benches of the datasheet |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
-| `tools/` | gm/ID and delay sweeps, the extracted-core check, and the layout plot |
+| `tools/` | gm/ID and delay sweeps, the extracted-core check, the layout plot and the datasheet plots |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `tests/` | pytest for the tools and the bench measurements (stand-in macros in `tests/cases/`), and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures met so far, and the crossing runs |
+| `doc/` | the datasheet and its plots, the design review, the design failures met so far, and the crossing runs |
