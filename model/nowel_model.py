@@ -27,6 +27,9 @@ ENV = ROOT / "bench" / "env.inc"
 DROPOUTS = (0.2, 0.6)
 PASS_UNITS = 1000
 
+# Every point of a DC sweep of the macro falls back to gmin stepping in the kit's hsa mode (the
+# PCAS diode, pfet_01v8_lvt W 0.42 L 8, does it alone), about 0.25 s a point, so sweeps stay short.
+
 # Hold sweep of SNS about OUT: coarse for I_REF and the conductance, fine at the comparator's switch
 HOLD_SPAN_V = 0.02
 HOLD_STEP_V = 0.002
@@ -36,9 +39,6 @@ SWITCH_STEP_V = 0.0002
 # Load sweeps about the expected balance, as a share of it
 BALANCE_SPAN = 0.04
 BALANCE_POINTS = 9
-
-# Every point of a DC sweep of the macro falls back to gmin stepping in the kit's hsa mode (the
-# PCAS diode, pfet_01v8_lvt W 0.42 L 8, does it alone), about 0.25 s a point, so sweeps stay short.
 
 LADDER_TEMPS = (-40.0, 27.0, 125.0)
 
@@ -612,8 +612,8 @@ def mismatch_spread(values, reads, parts):
 
 # Noise
 
-NOISE_LINE = re.compile(r"^onoise_total(?:\.m\.(.+)\.m" + KIT + r"\w+|_r\.(.+))\s*=\s*(\S+)\s*$", re.I)
-NOISE_GROUPS = ("sense", "pass", "sns_resistor", "mirror", "comparator", "ladder", "vi", "bias", "bench")
+NOISE_LINE = re.compile(r"^onoise_total(?:\.m\.(\S+)\.m" + KIT + r"\w+|_r\.(\S+))\s*=\s*(\S+)\s*$", re.I)
+NOISE_GROUPS = ("sense", "pass", "sns_resistor", "mirror", "comparator", "ladder", "vi", "bias", "dummy", "bench")
 
 
 def core_groups(netlist):
@@ -621,7 +621,9 @@ def core_groups(netlist):
     groups = {}
     for device in devices(subcircuit_lines(netlist, "nowel_core")):
         nets = [node.lower() for node in device.nodes]
-        if "__res_" in device.model.lower() or "rsw" in nets:
+        if len(set(nets)) == 1:
+            group = "dummy"
+        elif "__res_" in device.model.lower() or "rsw" in nets:
             group = "sns_resistor"
         elif nets[1] == "ctrl":
             group = "sense" if nets[0] == "sns" else "pass"
@@ -673,7 +675,7 @@ def noise_by_group(log, core):
     if total is None:
         raise ModelError("the noise run printed no onoise_total")
     summed = math.sqrt(sum(power.values()))
-    if not math.isclose(summed, total, rel_tol=0.02):
+    if not math.isclose(summed, total, rel_tol=1e-3):
         raise ModelError(f"device noise sums to {summed:g} V against onoise_total {total:g} V")
     return {group: math.sqrt(value) for group, value in power.items()}, total
 
@@ -819,7 +821,8 @@ def noise_figures(run, points):
         detector = math.sqrt(sum(value ** 2 for group, value in groups.items() if group != "bench"))
         out[f"noise_ua_rms_{tag(dropout)}"] = load_noise(detector, gain, terms.sensitivity) * 1e6
         for group, value in groups.items():
-            out[f"noise_{group}_ua_{tag(dropout)}"] = load_noise(value, gain, terms.sensitivity) * 1e6
+            if value > 0:
+                out[f"noise_{group}_ua_{tag(dropout)}"] = load_noise(value, gain, terms.sensitivity) * 1e6
         out[f"comparator_gain_{tag(dropout)}"] = gain
     return out
 
