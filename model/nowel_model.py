@@ -247,7 +247,7 @@ def subckt_ports(path, name):
 
 
 def ladder_subckt(netlist):
-    """The V/I converter's resistors as a subcircuit of their own, from its feedback node to VSS."""
+    """The V/I converter's resistors, which must join its feedback node to VSS."""
     resistors = [device for device in devices(subcircuit_lines(netlist, "nowel_vi"))
                  if "__res_" in device.model.lower()]
     if not resistors:
@@ -313,9 +313,9 @@ def bench_circuit(path, header, netlist, top, parameters, title=None):
 def bench_deck(path, header, netlist, top, parameters):
     """The bench as it stands, on the run's models and cells."""
     circuit, text = bench_circuit(path, header, netlist, top, parameters)
-    control = text.splitlines()
-    start = next(i for i, line in enumerate(control) if line.strip().lower() == ".control")
-    return "\n".join(circuit + control[start:]) + "\n"
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+    return "\n".join(circuit + lines[start:]) + "\n"
 
 
 def control(lines, saved=None):
@@ -472,8 +472,7 @@ def noise_deck(header, netlist, dropout, load):
     sns, d2 = "v(xenv.xdut.xcore.sns)", "v(xenv.xdut.xcore.xcomp_d2)"
     steps = [f"ac lin 1 {low:g} {low:g}",
              f"let stage_gain = abs({d2}) / abs({sns} - v(out))",
-             f"let sns_ohm = abs({sns} - v(out))",
-             *prints("stage_gain", "sns_ohm"),
+             "print stage_gain",
              f"noise {d2} Itest dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g} 1",
              "setplot noise2",
              "print all"]
@@ -895,7 +894,7 @@ def report(run, points, spreads, shared, parts, out):
     figures.update(out)
     figures["noise_ua_rms"] = max(out[f"noise_ua_rms_{tag(dropout)}"] for dropout in DROPOUTS)
     figures["model_simulations"] = run.count
-    figures["model_ngspice_s"] = run.seconds
+    print(f"{run.count} ngspice runs took {run.seconds:.0f} s.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
