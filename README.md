@@ -82,7 +82,10 @@ column comes from `signoff sim signoff/nowel.toml ... --schematic` on commit
 `75336a9`, with the same circuits and the core simulated from its SPICE
 netlist. "Worst" is the worst figure over the five corners (tt, ss_hot,
 ss_cold, ff_cold, ff_hot) and both dropouts, with 30 mismatch samples where
-the row asks for them. No figure comes from the model, which is not built yet.
+the row asks for them. Only the model_agreement row holds a figure of the
+model, from `signoff sim signoff/nowel.toml model` at the five corners on
+commit `f7a3e1b` (extracted core); the Trip-current model document gives its
+terms, spreads and noise estimate.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
 |---|---|---|---|---|---|---|
@@ -101,7 +104,7 @@ the row asks for them. No figure comes from the model, which is not built yet.
 | short_host (project): the same with 25 uA of host drive | at most 1 us | 0.21 us | 0.77 us (ss_cold, no load) | 0.34 us | 0.80 us (ss_cold, no load) | met |
 | trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | | | 3.74 (ff_rc_high_hot) to 6.52 mA (ss_rc_low_cold) | met |
 | core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | | | 5070 to 5075 | 5070 to 5086 (ss_hot) | met |
-| model_agreement: model against transistors | at most 3 % | | | | | pending: model not built |
+| model_agreement: model against transistors | at most 3 % | | | 0.10 % | 0.25 % (ff_hot, 0.2 V) | met |
 | seq_bench: sequencer bench failures | 0 | | | | | pending: bench not built |
 | seq_reset: unknown outputs after reset | 0 | | | | | pending: test not built |
 | seq_setup_slack, seq_hold_slack: slack at slow and fast corners | at least 0 ns | | | | | pending: flow not built |
@@ -186,7 +189,8 @@ which `make test` took 579 s.
 | `layout/` | gdstk scripts: `kit.py` draws device cells with the kit's Magic generator, one script per block of the core, and `nowel_core.py` places and joins them |
 | `bench/` | plain ngspice testbenches, one per bench that the rows name; `crossings/` holds the crossing configuration |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
+| `model/` | the trip-current model of errors and noise, run as the `model` bench |
 | `tools/` | gm/ID and delay sweeps, the extracted-core check, and the layout plot |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `tests/` | pytest for the tools and the bench measurements (stand-in macros in `tests/cases/`), and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures met so far, and the crossing runs |
+| `doc/` | the design review, the design failures met so far, the crossing runs and the trip-current model |
