@@ -160,6 +160,16 @@ def relative_sigma(values):
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
+def number(name, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ModelError(f"{name} = {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{name} = {word}")
+    return value
+
+
 def read_figures(text, names):
     """Each name's value from 'name = number' lines; repeats must agree."""
     found = {}
@@ -168,12 +178,7 @@ def read_figures(text, names):
         if not match or match.group(1) not in names:
             continue
         name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise ModelError(f"{name} = {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{name} = {word}")
+        value = number(name, word)
         if name in found and not math.isclose(found[name], value, rel_tol=1e-6, abs_tol=1e-18):
             raise ModelError(f"{name} is printed as {found[name]:g} and as {value:g}")
         found[name] = value
@@ -577,10 +582,8 @@ def mismatch_deck(header, netlist, ladder, parts, points):
         reads[f"sense_{t}"] = [f"i(vsu_{t}_{k})" for k in range(SENSE_COPIES)]
         reads[f"pair_{t}"] = [f"v(cp_{t}_{k})" for k in range(COMPARATOR_COPIES)]
         reads[f"load_{t}"] = [f"v(cl_{t}_{k})" for k in range(COMPARATOR_COPIES)]
-        reads[f"gm_pair_{t}"] = [f"@m.xcp_{t}_0_{f}.m{parts.pair[f].model}[gm]"
-                                   for f in range(len(parts.pair))]
-        reads[f"gm_load_{t}"] = [f"@m.xcl_{t}_0_{f}.m{parts.load[f].model}[gm]"
-                                   for f in range(len(parts.load))]
+        reads[f"gm_pair_{t}"] = [f"@m.xcp_{t}_0_{f}.m{device.model}[gm]" for f, device in enumerate(parts.pair)]
+        reads[f"gm_load_{t}"] = [f"@m.xcl_{t}_0_{f}.m{device.model}[gm]" for f, device in enumerate(parts.load)]
 
     steps = ["op"]
     for group, vectors in reads.items():
@@ -661,7 +664,7 @@ def noise_by_group(log, core):
     for line in log.splitlines():
         stripped = line.strip()
         if stripped.startswith("onoise_total ") or stripped.startswith("onoise_total="):
-            total = float(stripped.split("=")[1])
+            total = number("onoise_total", stripped.split("=")[1].strip())
             continue
         match = NOISE_LINE.match(stripped)
         if not match:
@@ -669,7 +672,7 @@ def noise_by_group(log, core):
         path = match.group(1) or match.group(2)
         if match.group(2) and re.search(r"_(thermal|1overf)$", path):
             continue
-        value = float(match.group(3))
+        value = number(path, match.group(3))
         power[noise_group(path.rsplit(".", 1)[0] if match.group(2) else path, core)] += value ** 2
     if total is None:
         raise ModelError("the noise run printed no onoise_total")

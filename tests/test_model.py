@@ -201,6 +201,12 @@ def test_noise_without_total_fails():
         model.noise_by_group(text, model.core_groups(CELLS))
 
 
+def test_garbled_noise_fails():
+    text = (CASES / "model_noise.log").read_text().replace("= 4.331282e-02", "= 4.33l282e-02")
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.noise_by_group(text, model.core_groups(CELLS))
+
+
 def test_load_noise():
     # 44 mV at a gain of 44 is 1 mV at the comparator input, over 0.2 mV/uA
     assert model.load_noise(44e-3, 44.0, 200.0) == pytest.approx(5e-6, rel=1e-12)
