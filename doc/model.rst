@@ -105,7 +105,9 @@ Error budget by corner
 
 From ``signoff sim signoff/nowel.toml model --corner tt,ss_hot --samples 0
 -j 2``, then ``--corner ss_cold,ff_cold`` and ``--corner ff_hot`` the same way,
-on commit ``f7a3e1b``, with ``nowel_core`` extracted.
+on commit ``6e02da2``, with ``nowel_core`` extracted. The same runs on
+``f7a3e1b``, whose model differs only in how it reads numbers, gave the same
+figures.
 
 .. list-table:: Ladder, V/I converter and mirror
    :header-rows: 1
@@ -349,7 +351,7 @@ run named in its row.
      - 0.097 / 0.096 mA, 30 samples (c)
 
 (a) ``signoff sim signoff/nowel.toml trip --corner tt`` on commit ``ae76762``,
-whose circuits are those of ``f7a3e1b``. (b) ``make mc JOBS=6`` on commit
+whose circuits are those of ``6e02da2``. (b) ``make mc JOBS=6`` on commit
 ``75336a9``, both dropouts together. (c) ``signoff sim
 signoff/nowel.toml trip --corner ss_cold,ff_hot --samples 30 -j 2`` on commit
 ``f7a3e1b``.
