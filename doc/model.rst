@@ -70,15 +70,14 @@ probed only on its labelled nets (``sns``, ``xcomp_raw``, ``xcomp_d2``,
      - I_IN, V_os,VI (ladder top against VREF) and k_fold; I_REF where SNS
        equals OUT, where the SNS resistor carries nothing, and so M; V_os,C,
        read as SNS - OUT where FLAG_RAW crosses PV_IN / 2
-   * - ``balance_0p2``, ``balance_0p6``
-     - The trip bench in DC. FLAG_VALID is low at the operating point, so
-       finger 13 stays on. The load is swept 4 % either side of N I_REF in
-       nine points.
-     - I_bal where SNS equals OUT, and so N; S at I_bal
    * - ``core_tran_*``, ``core_dc_*``
-     - The core bench (``bench/core.sp``) as it stands, and in DC with the
-       same sweep.
-     - t_lag = (I_trip,core - I_bal,core - V_os,C / S_core) / r
+     - The core bench (``bench/core.sp``: the extracted core, the other 992
+       pass units, the host model, a 1 uA kit mirror at IIN and bench bias
+       diodes) as it stands, and in DC. FLAG_VALID is low at the operating
+       point, so finger 13 stays on. The DC load is swept 4 % either side of
+       1000 M I_IN,core in nine points.
+     - I_bal,core where SNS equals OUT, and so N = I_bal,core / (M I_IN,core);
+       S at I_bal,core; t_lag = (I_trip,core - I_bal,core - V_os,C / S) / r
    * - ``trip_0p2``, ``trip_0p6``
      - The trip bench (``bench/trip.sp``) as it stands.
      - The transistors' trip
@@ -94,11 +93,11 @@ mode, at about 0.25 s a point (the PCAS diode, ``pfet_01v8_lvt`` W 0.42 L 8,
 does it on its own), so the sweeps are kept short. One model run is 14 ngspice
 runs and took 55 to 75 s of ngspice time on one thread at each corner.
 
-The lag is taken from the core bench, whose mirror input is the bench's
-1.0 uA and whose comparator bias comes from bench diodes, and it is applied to
-the whole circuit at 0.81 to 1.11 uA. The agreement below shows that the
-difference is small. The offset V_os,C used for the core is the one measured in
-the whole macro.
+N, S and the lag are taken from the core bench, whose mirror input is the
+bench's 1.0 uA and whose comparator bias comes from bench diodes, and they are
+applied to the whole circuit at 0.81 to 1.11 uA. No term of the trip is read
+from the trip bench, which gives only the transistors' figure. The offset V_os,C used
+for the core is the one measured in the macro with SNS held.
 
 Error budget by corner
 ----------------------

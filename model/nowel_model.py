@@ -426,43 +426,24 @@ def hold_deck(header, netlist, top, vdd, dropout):
     return "\n".join(lines + control(steps, saved))
 
 
-BALANCE_FIGURES = ("i_bal", "sensitivity", "v_ctrl", "v_out", "i_in_bal")
-
-
-def balance_deck(header, netlist, top, dropout, expected):
-    """The trip bench in DC with FLAG_VALID low: the load at which SNS equals OUT, and dV/dI there."""
-    circuit, _ = bench_circuit(TRIP_BENCH, header, netlist, top, {"dropout": dropout},
-                               f"* NOWEL trip bench in DC, dropout {dropout:g} V")
-    low, high = expected * (1 - BALANCE_SPAN), expected * (1 + BALANCE_SPAN)
-    step = (high - low) / (BALANCE_POINTS - 1)
-    sns = "v(xenv.xdut.xcore.sns)"
-    saved = ["v(out)", sns, "v(xenv.ctrl)", "i(v.xenv.xdut.viin)"]
-    steps = [f"dc Iload {low:.6g} {high:.6g} {step:.6g}",
-             f"let diff = {sns} - v(out)",
-             "let slope = deriv(diff)",
-             "meas dc i_bal when diff=0 cross=1",
-             "meas dc sensitivity find slope at=i_bal",
-             "meas dc v_ctrl find v(xenv.ctrl) at=i_bal",
-             "meas dc v_out find v(out) at=i_bal",
-             "meas dc i_in_bal find i(v.xenv.xdut.viin) at=i_bal",
-             *prints(*BALANCE_FIGURES)]
-    return "\n".join(circuit + control(steps, saved))
-
-
-CORE_FIGURES = ("i_bal_core", "sensitivity_core")
+CORE_FIGURES = ("i_bal_core", "sensitivity_core", "i_in_core", "v_ctrl_core", "v_out_core")
 
 
 def core_dc_deck(header, netlist, dropout, expected):
+    """The core bench in DC with FLAG_VALID low: the load at which SNS equals OUT, and dV/dI there."""
     circuit, _ = bench_circuit(CORE_BENCH, header, netlist, [], {"dropout": dropout},
                                f"* NOWEL core bench in DC, dropout {dropout:g} V")
     low, high = expected * (1 - BALANCE_SPAN), expected * (1 + BALANCE_SPAN)
     step = (high - low) / (BALANCE_POINTS - 1)
-    saved = ["v(out)", "v(xcore.sns)"]
+    saved = ["v(out)", "v(xcore.sns)", "v(ctrl)", "i(viin)"]
     steps = [f"dc Iload {low:.6g} {high:.6g} {step:.6g}",
              "let diff = v(xcore.sns) - v(out)",
              "let slope = deriv(diff)",
              "meas dc i_bal_core when diff=0 cross=1",
              "meas dc sensitivity_core find slope at=i_bal_core",
+             "meas dc i_in_core find i(viin) at=i_bal_core",
+             "meas dc v_ctrl_core find v(ctrl) at=i_bal_core",
+             "meas dc v_out_core find v(out) at=i_bal_core",
              *prints(*CORE_FIGURES)]
     return "\n".join(circuit + control(steps, saved))
 
@@ -775,18 +756,13 @@ class Point:
 def dropout_point(run, top, ladder_ohm, dropout):
     hold = read_figures(run.simulate(f"hold_{tag(dropout)}",
                                      hold_deck(run.header, run.netlist, top, run.vdd, dropout)), HOLD_FIGURES)
-    balance = read_figures(run.simulate(f"balance_{tag(dropout)}",
-                                        balance_deck(run.header, run.netlist, top, dropout,
-                                                     PASS_UNITS * hold["i_ref"])), BALANCE_FIGURES)
-    if not math.isclose(balance["i_in_bal"], hold["i_in"], rel_tol=2e-3):
-        raise ModelError(f"mirror input {balance['i_in_bal']:g} A at the balance against "
-                         f"{hold['i_in']:g} A with SNS held")
+    mirror_ratio = hold["i_ref"] / hold["i_in"]
 
-    # lag of the core alone: its trip on the ramp past its static trip
+    # sense-to-pass ratio and slope from the core bench in DC, then the lag on its ramp
     core = read_figures(run.simulate(f"core_tran_{tag(dropout)}",
                                      bench_deck(CORE_BENCH, run.header, run.netlist, [], {"dropout": dropout})),
                         ("i_trip", "i_in"))
-    expected = balance["i_bal"] * core["i_in"] / hold["i_in"]
+    expected = PASS_UNITS * mirror_ratio * core["i_in"]
     core.update(read_figures(run.simulate(f"core_dc_{tag(dropout)}",
                                           core_dc_deck(run.header, run.netlist, dropout, expected)), CORE_FIGURES))
     core_static = core["i_bal_core"] + hold["vos"] / core["sensitivity_core"]
@@ -801,13 +777,13 @@ def dropout_point(run, top, ladder_ohm, dropout):
                   vref=hold["v_vref"],
                   vi_offset=hold["v_fb"] - hold["v_vref"],
                   fold_ratio=hold["i_in"] * ladder_ohm / hold["v_fb"],
-                  mirror_ratio=hold["i_ref"] / hold["i_in"],
-                  pass_to_sense=balance["i_bal"] / hold["i_ref"],
+                  mirror_ratio=mirror_ratio,
+                  pass_to_sense=core["i_bal_core"] / (mirror_ratio * core["i_in_core"]),
                   comp_offset=hold["vos"],
-                  sensitivity=balance["sensitivity"],
-                  ramp=ramp_at(pwl_points(TRIP_BENCH.read_text()), balance["i_bal"]),
+                  sensitivity=core["sensitivity_core"],
+                  ramp=ramp_at(pwl_points(TRIP_BENCH.read_text()), PASS_UNITS * mirror_ratio * hold["i_in"]),
                   lag=lag)
-    return Point(terms, trip, balance["v_ctrl"], balance["v_out"], hold["v_tail"], hold["v_gate"],
+    return Point(terms, trip, core["v_ctrl_core"], core["v_out_core"], hold["v_tail"], hold["v_gate"],
                  hold["v_db13"], hold["conductance"])
 
 
