@@ -102,11 +102,9 @@ for the core is the one measured in the macro with SNS held.
 Error budget by corner
 ----------------------
 
-From ``signoff sim signoff/nowel.toml model --corner tt,ss_hot --samples 0
--j 2``, then ``--corner ss_cold,ff_cold`` and ``--corner ff_hot`` the same way,
-on commit ``6e02da2``, with ``nowel_core`` extracted. The same runs on
-``f7a3e1b``, whose model differs only in how it reads numbers, gave the same
-figures.
+From ``signoff sim signoff/nowel.toml model --corner tt,ff_hot --samples 0
+-j 2``, then ``--corner ss_hot,ss_cold,ff_cold`` the same way, on commit
+``5d2a01d``, with ``nowel_core`` extracted.
 
 .. list-table:: Ladder, V/I converter and mirror
    :header-rows: 1
@@ -167,15 +165,15 @@ temperature coefficients in these models. k_fold is 1.000 to 1.003 and N is
    * - tt
      - 0.2 V
      - 4.766
-     - 9.2 (1.73 mV)
+     - 9.4 (1.73 mV)
      - 55.3 (55 ns)
-     - 4.830
+     - 4.831
      - 4.835
-     - 0.10 %
+     - 0.09 %
    * - tt
      - 0.6 V
      - 4.764
-     - 6.4 (1.53 mV)
+     - 6.5 (1.53 mV)
      - 65.1 (65 ns)
      - 4.836
      - 4.840
@@ -183,11 +181,11 @@ temperature coefficients in these models. k_fold is 1.000 to 1.003 and N is
    * - ss_hot
      - 0.2 V
      - 4.075
-     - 7.5 (1.62 mV)
+     - 8.2 (1.62 mV)
      - 62.5 (63 ns)
-     - 4.145
+     - 4.146
      - 4.150
-     - 0.12 %
+     - 0.11 %
    * - ss_hot
      - 0.6 V
      - 4.074
@@ -199,51 +197,51 @@ temperature coefficients in these models. k_fold is 1.000 to 1.003 and N is
    * - ss_cold
      - 0.2 V
      - 4.446
-     - 6.0 (1.25 mV)
+     - 6.2 (1.25 mV)
      - 56.2 (56 ns)
      - 4.508
      - 4.515
-     - 0.16 %
+     - 0.15 %
    * - ss_cold
      - 0.6 V
      - 4.444
      - 3.5 (1.05 mV)
      - 76.1 (76 ns)
-     - 4.523
+     - 4.524
      - 4.525
      - 0.04 %
    * - ff_cold
      - 0.2 V
-     - 5.569
-     - 10.9 (1.72 mV)
+     - 5.568
+     - 10.7 (1.72 mV)
      - 51.8 (52 ns)
      - 5.631
      - 5.635
-     - 0.07 %
+     - 0.08 %
    * - ff_cold
      - 0.6 V
      - 5.564
      - 8.1 (1.53 mV)
      - 56.4 (56 ns)
-     - 5.629
+     - 5.628
      - 5.635
      - 0.12 %
    * - ff_hot
      - 0.2 V
-     - 5.115
-     - 43.3 (7.04 mV)
+     - 5.116
+     - 43.0 (7.04 mV)
      - 53.6 (54 ns)
      - 5.212
      - 5.225
      - 0.25 %
    * - ff_hot
      - 0.6 V
-     - 5.113
+     - 5.114
      - 31.3 (6.68 mV)
      - 62.3 (62 ns)
      - 5.207
      - 5.215
-     - 0.16 %
+     - 0.15 %
 
 ``model_agreement`` is met at every corner, at 0.25 % or less. The ladder
 sets almost all of the spread between corners, from 4.07 mA at ss_hot to
@@ -316,41 +314,41 @@ run named in its row.
    * - tt
      - 1.12 %
      - 0.58 %
-     - 2.18 / 2.28 %
+     - 2.16 / 2.26 %
      - 6.8 / 6.2 mV
-     - 0.126 / 0.127 mA
+     - 0.125 / 0.126 mA
      - 0.107 / 0.108 mA, 30 samples (a)
    * - ss_hot
      - 1.07 %
      - 0.47 %
-     - 1.84 / 1.92 %
+     - 1.77 / 1.85 %
      - 6.9 / 6.4 mV
-     - 0.094 / 0.094 mA
+     - 0.093 / 0.092 mA
      - 0.092 mA, 200 samples (b)
    * - ss_cold
      - 1.47 %
      - 0.70 %
-     - 2.70 / 2.81 %
+     - 2.63 / 2.74 %
      - 7.0 / 6.5 mV
-     - 0.144 / 0.146 mA
+     - 0.142 / 0.143 mA
      - 0.121 / 0.122 mA, 30 samples (c)
    * - ff_cold
      - 1.15 %
      - 0.68 %
-     - 2.57 / 2.69 %
+     - 2.64 / 2.75 %
      - 6.5 / 5.9 mV
-     - 0.167 / 0.170 mA
+     - 0.170 / 0.173 mA
      - 0.165 mA, 200 samples (b)
    * - ff_hot
      - 0.88 %
      - 0.46 %
-     - 1.77 / 1.86 %
+     - 1.78 / 1.86 %
      - 6.3 / 5.7 mV
      - 0.111 / 0.111 mA
      - 0.097 / 0.096 mA, 30 samples (c)
 
 (a) ``signoff sim signoff/nowel.toml trip --corner tt`` on commit ``ae76762``,
-whose circuits are those of ``6e02da2``. (b) ``make mc JOBS=6`` on commit
+whose circuits are those of ``5d2a01d``. (b) ``make mc JOBS=6`` on commit
 ``75336a9``, both dropouts together. (c) ``signoff sim
 signoff/nowel.toml trip --corner ss_cold,ff_hot --samples 30 -j 2`` on commit
 ``f7a3e1b``.
@@ -394,27 +392,27 @@ that falls below 0.9.
      - 0.6 V
      - Largest share at 0.2 V
    * - tt
-     - 9.9
+     - 8.8
      - 5.5
-     - mirror 8.0, sense unit 4.0
+     - mirror 7.1, sense unit 3.6
    * - ss_hot
-     - 7.7
-     - 17.1
-     - mirror 6.1, sense unit 3.3
+     - 8.7
+     - 15.3
+     - mirror 6.9, sense unit 3.7
    * - ss_cold
      - 6.6
      - 3.7
      - mirror 5.2, sense unit 2.7
    * - ff_cold
-     - 5.5
+     - 5.4
      - 4.6
-     - mirror 4.3, sense unit 2.2
+     - mirror 4.2, sense unit 2.2
    * - ff_hot
-     - 8.5
+     - 8.4
      - 7.9
      - mirror 6.4, sense unit 3.5
 
-The worst, 17 uA, is 0.4 % of the trip, against a 3-sigma mismatch spread of
+The worst, 15 uA, is 0.4 % of the trip, against a 3-sigma mismatch spread of
 7 %. At ss_hot and 0.6 V the impedance at SNS peaks about six times its
 low-frequency value near 1.6 MHz, together with CTRL and OUT, so the host loop
 as the bench models it has a share in that figure. The mirror's channel

@@ -84,7 +84,7 @@ netlist. "Worst" is the worst figure over the five corners (tt, ss_hot,
 ss_cold, ff_cold, ff_hot) and both dropouts, with 30 mismatch samples where
 the row asks for them. Only the model_agreement row holds a figure of the
 model, from `signoff sim signoff/nowel.toml model` at the five corners on
-commit `6e02da2` (extracted core); the Trip-current model document gives its
+commit `5d2a01d` (extracted core); the Trip-current model document gives its
 terms, spreads and noise estimate.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
