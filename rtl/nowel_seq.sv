@@ -15,10 +15,11 @@ module nowel_seq (
 );
 
     localparam int unsigned BlankClocks = 16;
+    localparam int unsigned CountBits   = $clog2(BlankClocks);
 
-    logic                           clear_n;
-    logic [1:0]                     release_sync;
-    logic [$clog2(BlankClocks)-1:0] count;
+    logic                 clear_n;
+    logic [1:0]           release_sync;
+    logic [CountBits-1:0] count;
 
     // Asynchronous clear
     assign clear_n = rst_n & ~pd;
@@ -41,7 +42,7 @@ module nowel_seq (
             flag_valid <= 1'b0;
         end else if (release_sync[1] && !flag_valid) begin
             count <= count + 1'b1;
-            if (count == BlankClocks - 1) begin
+            if (count == CountBits'(BlankClocks - 1)) begin
                 flag_valid <= 1'b1;
             end
         end
