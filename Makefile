@@ -24,7 +24,7 @@ SEQ_VVP   := $(SEQ_BUILD)/nowel_seq.vvp
 CORE_GDS := $(BUILD)/gds/nowel_core.gds
 LAYOUT   := $(wildcard layout/*.py)
 
-.PHONY: all seq gds trip mc test pytest signoff gmid delay crossings clean
+.PHONY: all seq seq-bench seq-reset seq-lint seq-flow gds trip mc test pytest signoff gmid delay crossings clean
 
 all: seq gds
 
@@ -38,6 +38,19 @@ seq: $(SEQ_VVP)
 $(SEQ_VVP): $(SEQ_RTL) Makefile
 	mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s $(SEQ_TOP) -o $@ $(SEQ_RTL)
+
+# Sequencer testbench and reset test in Icarus, lint, and the stock OpenROAD flow
+seq-bench:
+	$(PYTHON) tools/seq_sim.py bench
+
+seq-reset:
+	$(PYTHON) tools/seq_sim.py reset
+
+seq-lint:
+	verilator --lint-only -Wall rtl/nowel_seq.sv
+
+seq-flow:
+	$(PYTHON) tools/seq_flow.py
 
 # Trip current at tt, both dropouts
 trip: seq gds

@@ -14,3 +14,12 @@ def require(*tools, kit=False):
         missing.append(f"the sky130A kit ({KIT})")
     if missing:
         pytest.fail("missing: " + ", ".join(missing), pytrace=False)
+
+
+def edited_copy(source, folder, old, new):
+    """A copy of source in folder, named alike, with one piece of text that it must hold replaced."""
+    text = Path(source).read_text()
+    assert old in text
+    path = Path(folder) / Path(source).name
+    path.write_text(text.replace(old, new))
+    return path

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import require
+from conftest import edited_copy, require
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -215,11 +215,7 @@ def test_project_schematic_reads():
 
 
 def edited_case(tmp_path, old, new):
-    text = COMPARATOR_CASE.read_text()
-    assert old in text
-    path = tmp_path / "comp.spice"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited_copy(COMPARATOR_CASE, tmp_path, old, new)
 
 
 def test_miswired_device_fails(tmp_path):
