@@ -102,10 +102,7 @@ the row asks for them. No figure comes from the model, which is not built yet.
 | trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | | | 3.74 (ff_rc_high_hot) to 6.52 mA (ss_rc_low_cold) | met |
 | core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | | | 5070 to 5075 | 5070 to 5086 (ss_hot) | met |
 | model_agreement: model against transistors | at most 3 % | | | | | pending: model not built |
-| seq_bench: sequencer bench failures | 0 | | | | | pending: bench not built |
-| seq_reset: unknown outputs after reset | 0 | | | | | pending: test not built |
-| seq_setup_slack, seq_hold_slack: slack at slow and fast corners | at least 0 ns | | | | | pending: flow not built |
-| seq_routing: routing and DRC violations | 0 | | | | | pending: flow not built |
+| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
 | trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | missed, stretch |
 | ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN, worst of four phases | at most 4 % | 0.42 % | 0.49 % (ss_cold) | 0.41 % | 0.44 % (ss_cold) | met, stretch |
 
@@ -152,6 +149,85 @@ which CI prints after every run.
 - The short to ground is seen through the pass current, so its delay from no
   load depends on how fast the host pulls CTRL down (host conditions above).
 
+## Wake-up sequencer
+
+The sequencer (`rtl/nowel_seq.sv`) holds FLAG_VALID low while the analog part
+settles after power-down. PD high or RST_N low clears every flop at once, so
+FLAG_VALID falls without a clock. The release of the clear passes a two-flop
+synchroniser, and FLAG_VALID rises on the 16th clock edge after the
+synchronised release. Counted from the release of the clear, that is the 18th
+rising edge, 8.5 to 9.0 us after PD falls at 2 MHz.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 2 MHz clock |
+| rst_n | input | chip reset, active low, asynchronous |
+| pd | input | power-down, active high, asynchronous |
+| flag_valid | output | to the core's FLAG_VALID input |
+
+### Verification
+
+The testbench (`bench/seq/nowel_seq_tb.sv`) runs 6000 random steps from a
+fixed seed in Icarus. A step releases the clear, pulses pd or rst_n for 0.1 ns
+to four clocks, or asserts them, with holds of up to 60 clocks, so that the
+blank is cut short at every count and also runs well past its end. Every
+change falls either anywhere in the cycle or 0.1 to 3 ns from a rising clock
+edge. The reference model is an edge counter written from the rule above
+rather than from the RTL, and the testbench compares flag_valid with it after
+every clock edge and every input change. The `failures` figure is the number
+of mismatches plus the number of coverage bins that the run never reached
+(valid rises, clears while counting, clears while valid, clears after 16 or
+more valid clocks, pulses shorter than 50 ns, changes near an edge).
+
+The reset test (`bench/seq/nowel_seq_reset_tb.sv`) starts nine copies of the
+sequencer with every input and flop unknown. Each copy is reset by rst_n
+alone, by pd alone or by both, with the clock running, stopped low or stopped
+high, and then released. Its outputs are sampled every 125 ns over four clocks
+in reset and four after the release, and `unknown_outputs` counts the copies
+whose output was ever X or Z. The test connects the sequencer by `.*`, so an
+output added later without a net here stops the compile. It gives no figure
+when the outputs are already known before the reset, since it would then not
+start from X.
+
+The flow script (`tools/seq_flow.py`) runs the stock OpenROAD flow for
+sky130hd on `flow/nowel_seq/config.mk` in `build/seq_flow` (under sign-off, in
+the bench's own run folder). It then loads the final database, SDC and SPEF
+in OpenROAD and takes the worst setup and hold slack of the slow corner
+(ss, 100 C, 1.60 V) and the fast one (ff, -40 C, 1.95 V). The SDC derates
+every delay by 0.95 early and 1.05 late, and gives the host a fifth of the
+period on pd and rst_n and the core a fifth on flag_valid. The `violations`
+figure is the detailed router's DRC count plus the nets with antenna
+violations. The script fails, and prints no figure, when the flow stops or a
+report, corner or line is missing or unreadable.
+
+The port budgets count from the mean clock arrival at the registers once the
+tree is built. The flow therefore skips its own timing repair after clock-tree
+synthesis, and `post_cts.tcl` reads the SDC again and repairs. Budgets
+counted from the ideal clock would ask for the tree's latency again as hold
+delay on the reset inputs. Two delay cells still sit on pd and on the
+internal clear. They come from the 0.1 ns hold margin, because the removal
+slack of the counter's reset pins was 0.095 ns before the repair.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| seq_bench: testbench failures | 0 | 0 in 50,809 checks | met |
+| seq_reset: unknown outputs after reset | 0 | 0 in 9 cases | met |
+| seq_setup_slack: worst setup slack, 5 % derate | at least 0 ns | 396.94 ns (slow; fast 398.77 ns) | met |
+| seq_hold_slack: worst hold slack, 5 % derate | at least 0 ns | 0.145 ns (fast; slow 0.600 ns) | met |
+| seq_routing: DRC and antenna violations after routing | 0 | 0 | met |
+
+The figures come from `signoff sim signoff/nowel.toml seq_bench seq_reset
+seq_flow` on commit `5e5022d`, which printed each row as met. The flow took
+about 60 s of the 67 s run on two cores. The same figures, each row passed,
+came from `signoff run signoff/nowel.toml --only spec` with each of the five
+rows selected alone.
+
+The planted fault `tests/faults/seq_blank_one_clock_short.patch` makes the
+counter stop one count early, so the blank is one clock short. `signoff run
+signoff/nowel.toml --only faults -j 2` on commit `5e5022d` caught it through
+seq_bench with 673 failures, with the clean copy passing. That run took 56
+min, most of it the clean copy's analog rows on one core.
+
 ## Use
 
 | Command | What it does |
@@ -162,6 +238,10 @@ which CI prints after every run.
 | `make mc` | trip bench with 200 mismatch samples at ff_cold and ss_hot, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
 | `make gmid` | gm/ID tables of every device type at the five corners, in `build/gmid/` |
+| `make seq-bench` | sequencer testbench in Icarus; prints `failures` |
+| `make seq-reset` | sequencer reset test in Icarus; prints `unknown_outputs` |
+| `make seq-lint` | Verilator lint of the sequencer |
+| `make seq-flow` | stock OpenROAD flow of the sequencer, in `build/seq_flow`; prints slack and violations |
 | `make delay` | delay tables of the L 0.5 inverter and the comparator's stages at the five corners, in `build/delay/` |
 
 `make test` is the test command that CI runs (`.ci/run`).
@@ -184,9 +264,10 @@ which `make test` took 579 s.
 |---|---|
 | `cir/` | one hand-written SPICE subcircuit per block; `nowel.spice` is the top level |
 | `layout/` | gdstk scripts: `kit.py` draws device cells with the kit's Magic generator, one script per block of the core, and `nowel_core.py` places and joins them |
-| `bench/` | plain ngspice testbenches, one per bench that the rows name; `crossings/` holds the crossing configuration |
+| `bench/` | plain ngspice testbenches, one per bench that the rows name; `crossings/` holds the crossing configuration, and `seq/` the sequencer's testbench and reset test |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
-| `tools/` | gm/ID and delay sweeps, the extracted-core check, and the layout plot |
+| `flow/` | the sequencer's OpenROAD flow configuration, SDC and slack query |
+| `tools/` | gm/ID and delay sweeps, the extracted-core check, the layout plot, and the sequencer's Icarus and flow scripts |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `tests/` | pytest for the tools and the bench measurements (stand-in macros in `tests/cases/`), and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design failures met so far, and the crossing runs |
