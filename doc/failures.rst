@@ -207,17 +207,17 @@ Trip spread within +-20 % (stretch) out of reach
 
 The stretch row asks for the mean and 3 sigma of the trip inside 4.0 to
 6.0 mA at every corner. The best figure is the CI run of ``9ed244a`` on the
-extracted core: 3.95 mA at ss_hot and 6.13 mA at ff_cold (``make mc`` on
-``75336a9``, 200 samples: 3.89 and 6.16 mA). The band allows a ratio of 1.5
-between its ends, and these ends are 1.58 apart, so no ladder value can centre
+extracted core: 3.95 mA at ss_hot and 6.13 mA at ff_cold, 1.55 apart
+(``make mc`` on ``75336a9``, 200 samples: 3.89 and 6.16 mA, 1.58 apart). The
+band allows a ratio of 1.5 between its ends, so no ladder value can centre
 them. They already sit on either side of the band's geometric centre (4.90 mA).
 
 The term that binds is the ladder. Read with the same model headers as the
 trip runs, ten res_high_po_0p35 L 51.3 segments measure 52.0 kohm each at tt,
 60.7 kohm at ss_hot and 44.6 kohm at ff_cold. The MOS corner files move the
 poly width too, so the ladder alone spreads the trip by a ratio of 1.36 and
-leaves plus or minus 4.8 % for 3 sigma of mismatch, which is 9.2 % up and
-6.3 % down today. Most of the mismatch is the sense unit's own (W 16 L 1).
+leaves plus or minus 4.8 % for 3 sigma of mismatch, which is 9.3 % up at
+ff_cold and 6.2 % down at ss_hot in the ``make mc`` run. Most of the mismatch is the sense unit's own (W 16 L 1).
 
 We made three attempts, each a copy of ``ae76762`` with one change, run with
 ``signoff sim signoff/nowel.toml trip`` at tt, ss_hot and ff_cold:

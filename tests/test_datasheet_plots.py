@@ -34,12 +34,26 @@ def make_wave_run(folder, bench, name, case, filename):
     (run / "run.log").write_text(f"No. of Data Rows : {points}\npoints = {points:.10e}\n")
 
 
-def make_inputs(folder):
-    make_trip_runs(folder / "corners", "tt_dropout_0.2", 4.8, [4.7, 4.8, 4.9])
-    make_trip_runs(folder / "corners", "ss_hot_dropout_0.2", 4.1, [4.0, 4.1, 4.3])
-    make_trip_runs(folder / "temperatures", "tt_dropout_0.2_temp_-40.0", 5.0, [4.9, 5.0, 5.2])
-    make_trip_runs(folder / "mc", "ff_cold_dropout_0.2", 5.6, [5.5, 5.6, 5.8])
-    make_wave_run(folder / "trip_wave", "trip_wave", "tt_dropout_0.6", "datasheet_trip_wave.dat", "trip_wave.dat")
+NOMINAL_TRIPS = {"tt": 4.8, "ss_hot": 4.1, "ss_cold": 4.5, "ff_cold": 5.6, "ff_hot": 5.2}
+
+
+def make_inputs(folder, skip=()):
+    """A complete set of plot inputs, less the runs named in skip."""
+    def trips(where, name, nominal):
+        if name not in skip:
+            make_trip_runs(folder / where, name, nominal, [nominal - 0.1, nominal, nominal + 0.2])
+
+    for corner, nominal in NOMINAL_TRIPS.items():
+        for dropout in ("0.2", "0.6"):
+            trips("corners", f"{corner}_dropout_{dropout}", nominal)
+            if corner == "tt":
+                trips("temperatures", f"tt_dropout_{dropout}_temp_-40.0", nominal + 0.2)
+                trips("temperatures", f"tt_dropout_{dropout}_temp_125.0", nominal - 0.2)
+            if corner in ("ff_cold", "ss_hot"):
+                trips("mc", f"{corner}_dropout_{dropout}", nominal)
+        if corner in ("tt", "ss_hot", "ff_cold") and f"{corner}_dropout_0.6" not in skip:
+            make_wave_run(folder / "trip_wave", "trip_wave", f"{corner}_dropout_0.6", "datasheet_trip_wave.dat",
+                          "trip_wave.dat")
     make_wave_run(folder / "wake_wave", "wake_wave", "tt_dropout_0.2", "datasheet_wake_wave.dat", "wake_wave.dat")
 
 
@@ -179,8 +193,10 @@ def test_missing_input_writes_nothing(tmp_path, capsys):
     assert not (tmp_path / "doc").exists()
 
 
-def test_corner_without_every_dropout_fails(tmp_path):
-    make_inputs(tmp_path)
-    make_trip_runs(tmp_path / "corners", "tt_dropout_0.6", 4.8, [4.7, 4.8, 4.9])
-    assert plots.main(arguments(tmp_path, tmp_path / "doc")) == 1
-    assert not (tmp_path / "doc").exists()
+@pytest.mark.parametrize("skip", ["ss_cold_dropout_0.6", "tt_dropout_0.2_temp_125.0", "ff_cold_dropout_0.2"])
+def test_missing_condition_writes_nothing(tmp_path, capsys, skip):
+    make_inputs(tmp_path, skip=(skip,))
+    out = tmp_path / "doc"
+    assert plots.main(arguments(tmp_path, out)) == 1
+    assert "no runs at" in capsys.readouterr().err
+    assert not out.exists() or not list(out.iterdir())

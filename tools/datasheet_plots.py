@@ -21,6 +21,12 @@ LIMITS = ROOT / "signoff" / "nowel.limits.toml"
 # 600 x 400 px
 FIGURE_SIZE = (6.0, 4.0)
 DPI = 100
+# Conditions that the captions of the datasheet name
+TYPICAL = "tt"
+HYSTERESIS_CORNERS = ("tt", "ss_hot", "ff_cold")
+HYSTERESIS_DROPOUT = 0.6
+MISMATCH_CORNERS = ("ff_cold", "ss_hot")
+
 COLOURS = ["#1f5fa8", "#c0392b", "#2e8b57", "#8e44ad", "#d4880f"]
 
 RUN_NAME = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*?)(?P<params>(?:_(?:dropout|temp)_-?\d+(?:\.\d+)?)*)"
@@ -68,6 +74,9 @@ def read_limits(path=LIMITS):
 
     corners = {corner["name"]: float(corner["temp"]) for corner in table.get("corner", [])}
     rows = {row["name"]: row for row in table.get("spec", [])}
+    dropouts = tuple(float(value) for value in rows.get("trip", {}).get("at", {}).get("dropout", []))
+    if not dropouts:
+        raise InputError(f"{path}: the trip row names no dropouts")
     bands = {}
     for name in ("trip", "trip_spread"):
         if name not in rows or "min" not in rows[name] or "max" not in rows[name]:
@@ -75,7 +84,7 @@ def read_limits(path=LIMITS):
         bands[name] = (float(rows[name]["min"]), float(rows[name]["max"]))
     if not corners:
         raise InputError(f"{path}: no corners")
-    return corners, bands
+    return corners, bands, dropouts
 
 
 # Run folders and logs
@@ -151,6 +160,15 @@ def read_trip_runs(folder, corners):
     if len(counts) > 1:
         raise InputError(f"{folder}: conditions have different sample counts {sorted(counts)}")
     return conditions
+
+
+def require(conditions, wanted, where):
+    """Fail unless every wanted key has runs, so that no plot shows part of its captioned set."""
+    missing = [key for key in wanted if key not in conditions]
+    if missing:
+        names = ", ".join(describe(key) if len(key) == 3 else f"{key[0]}, {key[1]:g} V dropout"
+                          for key in missing)
+        raise InputError(f"{where}: no runs at {names}")
 
 
 def describe(key):
@@ -321,7 +339,7 @@ def plot_trip_corners(conditions, corners, bands, path):
     axes.set_xticks(range(len(places)))
     axes.set_xticklabels([f"{corner}\n{temperature:g} C" for corner, temperature in places], fontsize=8)
     axes.set_ylabel("trip current (mA)")
-    axes.set_title(f"Trip at 1 mA/us: nominal, and mean +- 3 sigma of {count} samples", fontsize=10)
+    axes.set_title(f"Trip current: nominal, and mean +- 3 sigma of {count} samples", fontsize=10)
     axes.legend(fontsize=7, loc="upper left", ncol=2)
     axes.set_ylim(bands["trip"][0] - 0.5, bands["trip"][1] + 0.9)
     save(figure, path)
@@ -338,7 +356,9 @@ def plot_hysteresis(waves, path):
         for load in (trip, release):
             flag_axes.axvline(load, color=colour, linewidth=0.5, linestyle=":")
     flag_axes.set_ylabel("FLAG (V)")
-    flag_axes.set_title("FLAG on a 2.5 to 7.5 to 2.5 mA ramp at 1 mA/us", fontsize=10)
+    low = min(float(wave["load_ma"].min()) for wave in waves.values())
+    high = max(float(wave["load_ma"].max()) for wave in waves.values())
+    flag_axes.set_title(f"FLAG on a {low:g} to {high:g} to {low:g} mA load ramp", fontsize=10)
     flag_axes.legend(fontsize=7, loc="lower right")
     sense_axes.axhline(0, color="0.5", linewidth=0.6)
     sense_axes.set_ylim(-150, 150)
@@ -409,14 +429,21 @@ def main(argv=None):
     args = parse_args(sys.argv[1:] if argv is None else argv)
     try:
         # Every input is read and checked before the first plot is written.
-        corners, bands = read_limits(args.limits)
+        corners, bands, dropouts = read_limits(args.limits)
         trips = read_trip_runs(args.corners, corners)
-        trips.update(read_trip_runs(args.temperatures, corners))
+        require(trips, [(corner, temperature, dropout) for corner, temperature in corners.items()
+                        for dropout in dropouts], args.corners)
+        extremes = (min(corners.values()), max(corners.values()))
+        temperatures = read_trip_runs(args.temperatures, corners)
+        require(temperatures, [(TYPICAL, temperature, dropout) for temperature in extremes
+                               for dropout in dropouts], args.temperatures)
+        trips.update(temperatures)
         if len({len(condition.samples) for condition in trips.values()}) > 1:
             raise InputError(f"{args.corners} and {args.temperatures} hold different sample counts")
         trip_grid(trips, corners)
         hysteresis = read_wave_runs(args.hysteresis, "trip_wave", "trip_wave.dat",
                                     ["load_ma", "v(flag)", "sense_mv", "v(pvin)"])
+        require(hysteresis, [(corner, HYSTERESIS_DROPOUT) for corner in HYSTERESIS_CORNERS], args.hysteresis)
         for (corner, dropout), wave in hysteresis.items():
             try:
                 trip_and_release(wave)
@@ -432,6 +459,8 @@ def main(argv=None):
         except InputError as error:
             raise InputError(f"{args.wake}: {error}") from None
         mismatch = read_trip_runs(args.mismatch, corners)
+        require(mismatch, [(corner, corners[corner], dropout) for corner in MISMATCH_CORNERS
+                           for dropout in dropouts], args.mismatch)
         worst = worst_condition(mismatch, bands["trip"])
     except InputError as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
