@@ -65,6 +65,15 @@ def test_slack_given_twice_fails():
 
 # Violation counting
 
+def test_flow_keeps_a_folder_that_is_not_its_own(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "nowel_core.gds").write_text("")
+    with pytest.raises(seq_flow.FlowError, match="not a flow folder"):
+        seq_flow.flow(tmp_path)
+    assert (tmp_path / "gds" / "nowel_core.gds").is_file()
+
+
 def test_clean_route(tmp_path):
     report = tmp_path / "5_route_drc.rpt"
     report.write_text("")
@@ -98,7 +107,7 @@ def test_garbled_route_files_fail(tmp_path):
     with pytest.raises(seq_flow.FlowError, match="unreadable route metrics"):
         seq_flow.violations(metrics, report)
     metrics.write_text('{"detailedroute__route__drc_errors": 0}')
-    with pytest.raises(seq_flow.FlowError, match="antenna"):
+    with pytest.raises(seq_flow.FlowError, match="antenna__violating__nets"):
         seq_flow.violations(metrics, report)
     metrics.write_text('{"detailedroute__route__drc_errors": "0", "detailedroute__antenna__violating__nets": 0}')
     with pytest.raises(seq_flow.FlowError, match="not a count"):
@@ -120,7 +129,7 @@ def test_bench_summary_known_answer():
 
 
 def test_reset_summary():
-    text = "nowel_seq_reset_tb summary: checks 288 unknown_outputs 2 known_before_reset 0\n"
+    text = "nowel_seq_reset_tb summary: checks 288 unknown_outputs 2 known_before_reset 0 never_valid 0\n"
     assert seq_sim.reset_unknowns(seq_sim.read_summary(text, "nowel_seq_reset_tb")) == 2
 
 
@@ -140,7 +149,7 @@ def test_bench_without_checks_fails():
 
 def test_reset_known_before_reset_fails():
     with pytest.raises(seq_sim.SequencerError, match="unknown state"):
-        seq_sim.reset_unknowns({"checks": 288, "unknown_outputs": 0, "known_before_reset": 3})
+        seq_sim.reset_unknowns({"checks": 288, "unknown_outputs": 0, "known_before_reset": 3, "never_valid": 0})
 
 
 # Testbench and reset test in Icarus
@@ -193,6 +202,19 @@ def test_reset_catches_unclearable_counter(icarus, tmp_path, capsys):
     path.write_text(text[:second] + text[second + len(event):])
     assert seq_sim.main(["reset", "--rtl", str(path), "--out", str(tmp_path / "run")]) == 0
     assert figure(capsys.readouterr().out, "unknown_outputs") > 0
+
+
+def test_reset_catches_unknown_rise(icarus, tmp_path, capsys):
+    rtl = altered_rtl(tmp_path, "flag_valid <= 1'b1;", "flag_valid <= 1'bx;")
+    assert seq_sim.main(["reset", "--rtl", str(rtl), "--out", str(tmp_path / "run")]) == 0
+    assert figure(capsys.readouterr().out, "unknown_outputs") > 0
+
+
+def test_reset_without_rise_gives_no_figure(icarus, tmp_path, capsys):
+    # An uncleared count stays unknown, the compare never holds and flag_valid stays at 0
+    rtl = altered_rtl(tmp_path, "count      <= '0;", "")
+    assert seq_sim.main(["reset", "--rtl", str(rtl), "--out", str(tmp_path / "run")]) == 1
+    assert "unknown_outputs" not in capsys.readouterr().out
 
 
 def test_compile_failure_gives_no_figure(icarus, tmp_path, capsys):

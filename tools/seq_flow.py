@@ -103,9 +103,12 @@ def flow(folder):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
-    if folder.exists():
+    # Only a folder of an earlier flow run is emptied, so that a wrong --out never wipes a build.
+    if folder.exists() and any(folder.iterdir()):
+        if not (folder / "flow.log").is_file():
+            raise FlowError(f"{folder} holds files but no flow.log, so it is not a flow folder to empty")
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
 
     run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
          f"WORK_HOME={folder}"], folder / "flow.log", cwd=folder)

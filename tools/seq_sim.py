@@ -18,7 +18,7 @@ TESTS = {
 
 SUMMARY_FIELDS = {
     "nowel_seq_tb": ("checks", "mismatches", "uncovered"),
-    "nowel_seq_reset_tb": ("checks", "unknown_outputs", "known_before_reset"),
+    "nowel_seq_reset_tb": ("checks", "unknown_outputs", "known_before_reset", "never_valid"),
 }
 
 
@@ -52,6 +52,10 @@ def reset_unknowns(summary):
     if summary["known_before_reset"]:
         raise SequencerError("nowel_seq_reset_tb: outputs were known before reset, so the test "
                              "did not start from an unknown state")
+    if summary["never_valid"]:
+        raise SequencerError(f"nowel_seq_reset_tb: flag_valid never rose after the release in "
+                             f"{summary['never_valid']} cases with the clock running, so the test "
+                             "saw only the reset value")
     return summary["unknown_outputs"]
 
 

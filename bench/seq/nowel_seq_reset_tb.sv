@@ -8,12 +8,13 @@ module nowel_seq_reset_tb;
     localparam int Cases = 9;
     localparam int ResetAt = 300;
     localparam int ReleaseAt = ResetAt + 4 * Period + 30;
-    localparam int EndAt = ResetAt + 8 * Period;
+    localparam int EndAt = ReleaseAt + 20 * Period;
     localparam int SampleStep = Period / 4;
 
     int checks[Cases];
     int unknown[Cases];
     int known_before_reset[Cases];
+    int never_valid[Cases];
 
     // Cases
     // source: reset by rst_n alone (pd unknown), by pd alone (rst_n unknown), or by both.
@@ -61,6 +62,10 @@ module nowel_seq_reset_tb;
                 if ($isunknown(flag_valid)) unknown[index] = 1;
                 #SampleStep;
             end
+
+            // With the clock running, a known flag_valid must have left its reset value by the
+            // end, so that the test has seen the counter come out of reset as well.
+            if (Clock == 0 && flag_valid === 1'b0) never_valid[index] = 1;
         end
     end
 
@@ -69,20 +74,23 @@ module nowel_seq_reset_tb;
         int total_checks;
         int total_unknown;
         int total_known;
+        int total_never_valid;
 
         #(EndAt + Period);
         total_checks = 0;
         total_unknown = 0;
         total_known = 0;
+        total_never_valid = 0;
         for (int index = 0; index < Cases; index++) begin
             $display("case %0d (source %0d, clock %0d): %0d checks, flag_valid %0s", index, index % 3,
                      index / 3, checks[index], unknown[index] ? "unknown" : "known");
             total_checks += checks[index];
             total_unknown += unknown[index];
             total_known += known_before_reset[index];
+            total_never_valid += never_valid[index];
         end
-        $display("nowel_seq_reset_tb summary: checks %0d unknown_outputs %0d known_before_reset %0d",
-                 total_checks, total_unknown, total_known);
+        $display({"nowel_seq_reset_tb summary: checks %0d unknown_outputs %0d known_before_reset %0d",
+                  " never_valid %0d"}, total_checks, total_unknown, total_known, total_never_valid);
         $finish;
     end
 

@@ -186,11 +186,13 @@ The reset test (`bench/seq/nowel_seq_reset_tb.sv`) starts nine copies of the
 sequencer with every input and flop unknown. Each copy is reset by rst_n
 alone, by pd alone or by both, with the clock running, stopped low or stopped
 high, and then released. Its outputs are sampled every 125 ns over four clocks
-in reset and four after the release, and `unknown_outputs` counts the copies
-whose output was ever X or Z. The test connects the sequencer by `.*`, so an
-output added later without a net here stops the compile. It gives no figure
-when the outputs are already known before the reset, since it would then not
-start from X.
+in reset and twenty after the release, past the rise of flag_valid, and
+`unknown_outputs` counts the copies whose output was ever X or Z. The test
+connects the sequencer by `.*`, so an output added later without a net here
+stops the compile. It gives no figure when the outputs are already known
+before the reset, since it would then not start from X, or when a copy with
+the clock running still holds flag_valid at 0 at the end, since it would then
+have seen only the reset value.
 
 The flow script (`tools/seq_flow.py`) runs the stock OpenROAD flow for
 sky130hd on `flow/nowel_seq/config.mk` in `build/seq_flow` (under sign-off, in
