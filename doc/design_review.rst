@@ -348,3 +348,99 @@ to 40 fF moves the release by 0.3 %). By reading the placement: the mirror's
 centroids and dummies. By reasoning: the IR drop in the sense unit's source
 inside the core, about 16 uV. The drop on PVIN to the 992 pass units outside
 the core is not checked, because the top level is not drawn.
+
+Review of the model, the sequencer's sign-off and the datasheet
+-----------------------------------------------------------------
+
+The model of errors and noise, the sequencer's testbench, reset test and
+flow, the last two planted faults, the datasheet and its plot script were
+reviewed by two reviewers who had no part in them, one for the analog side
+and one for the logic. Each worked cases through the code and the runs in a
+scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model's terms cancelled out of its trip. The fold ratio was formed
+       from the V/I current and R, the sense-to-pass ratio from the core's DC
+       balance over M, and the lag was the core bench's trip less the other
+       terms. What remained was the core bench's own trip on the ramp scaled by
+       the V/I current. Replaying the tt logs with R doubled, VREF doubled, or
+       the comparator offset ten times larger or of the other sign left the
+       trip at 4.8306 mA, and a negative lag was accepted.
+     - serious
+     - Each term from its own block run, none of which holds the decision loop
+       on the ramp: I_IN and k_fold from the V/I converter on the master bias,
+       R(T) from the ladder alone, M and the offset from the core with SNS
+       held at OUT and the sense unit off, N with the mirror off and SNS held,
+       S = 1 / (N G) from the conductance at SNS, and the lag as C_SNS / G plus
+       the comparator's delay on a ramp at SNS. A lag that is not positive
+       stops the model.
+     - ``model_agreement`` at every corner; replay tests in
+       ``tests/test_model.py``.
+   * - 2
+     - Thirteen one-line changes to the model's code (lag sign, N halved,
+       offset sign, k_fold doubled, noise referral, stage gain, the gm of the
+       pair and load swapped, mirror inputs and outputs swapped, sense sigma,
+       comparator copy current, ladder TC sign, worst noise picked as the
+       least) all passed the model's tests.
+     - moderate
+     - Known-answer tests that replay stored logs of a tt run through the
+       code that forms each term, and both-orders tests for each worst.
+     - ``tests/test_model.py``.
+   * - 3
+     - The plot script wrote every plot from a trip run at one corner and
+       dropout, one hysteresis corner and one mismatch condition, though the
+       captions name five corners, both dropouts and three hysteresis corners.
+     - moderate
+     - The script fails unless every condition that a caption names has runs.
+     - ``tests/test_datasheet_plots.py``.
+   * - 4
+     - Plot titles carried the ramp's numbers typed into the script.
+     - minor
+     - The hysteresis title takes the ramp's ends from the run. The trip plot's
+       title no longer states the slope.
+     - Reading.
+   * - 5
+     - Figures in the model document, the README and the failure notes did not
+       match their runs (model runs per corner, the ss_hot sigma at 0.6 V, the
+       agreement at tt, the ratio of the trip's ends taken from ``make mc``
+       but named as CI).
+     - minor
+     - Corrected, each figure naming its run.
+     - Reading.
+   * - 6
+     - The reset test stopped 3.9 clocks after the release, long before
+       flag_valid rises. RTL that wrote X at the rise, or never cleared the
+       count, gave ``unknown_outputs = 0``.
+     - minor
+     - The test runs twenty clocks past the release, and gives no figure when
+       a copy with the clock running still holds flag_valid at 0.
+     - ``tests/test_seq.py`` (both cases).
+   * - 7
+     - The violation count's test case gave the antenna nets, pins and diodes
+       the same value, so reading the wrong key passed.
+     - minor
+     - Distinct values in the case, and the missing-key test names the key.
+     - ``tests/test_seq.py``.
+   * - 8
+     - ``tools/seq_flow.py --out DIR`` deleted whatever DIR held.
+     - minor
+     - Only a folder with an earlier flow log, or an empty one, is used.
+     - ``tests/test_seq.py``.
+
+Checked and found sound in the same review: the sequencer's blank (the 18th
+edge after the release of the clear, 16 after the synchroniser) with pd and
+rst_n released together, on a clock edge and as 1 ps pulses; thirteen broken
+versions of the RTL, every one caught by the testbench; both Liberty corners
+timed in the flow with the derate and the SPEF applied; the planted faults
+(the ladder drawn short caught by ``trip`` at ff_cold, the blank one clock
+short caught by ``seq_bench``); the noise estimate's referral, band and
+solver; the mismatch formulas; and the stretch row's ratios.
