@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from delay import BN_UNIT_UA, Device, spice_number, subcircuit_lines, worst  # noqa: E402
+from delay import BN_UNIT_UA, Device, crossing, read_waveforms, spice_number, subcircuit_lines, worst  # noqa: E402
 from gmid import NGSPICE_ERRORS, SPICEINIT, SweepError  # noqa: E402
 
 
@@ -27,18 +27,30 @@ ENV = ROOT / "bench" / "env.inc"
 DROPOUTS = (0.2, 0.6)
 PASS_UNITS = 1000
 
-# Every point of a DC sweep of the macro falls back to gmin stepping in the kit's hsa mode (the
-# PCAS diode, pfet_01v8_lvt W 0.42 L 8, does it alone), about 0.25 s a point, so sweeps stay short.
-
-# Hold sweep of SNS about OUT: coarse for I_REF and the conductance, fine at the comparator's switch
+# Hold sweep of SNS about OUT: coarse for I_REF, fine at the comparator's switch
 HOLD_SPAN_V = 0.02
 HOLD_STEP_V = 0.002
 SWITCH_SPAN_V = 0.002
 SWITCH_STEP_V = 0.0002
 
-# Load sweeps about the expected balance, as a share of it
-BALANCE_SPAN = 0.04
-BALANCE_POINTS = 9
+# Conductance sweep of SNS about OUT with the sense unit on
+SLOPE_SPAN_V = 0.01
+SLOPE_STEP_V = 0.002
+
+# C_SNS is read far below the node's own corner (G / 2 pi C, about 6 MHz), where Y = G + jwC holds
+# and Im(Y) / w is the capacitance that a slow ramp charges. The host loop adds to it near 1.6 MHz.
+CAPACITANCE_HZ = 10e3
+CONDUCTANCE_TOLERANCE = 0.02
+
+# The V/I converter's own ladder, V_fb / I_ladder, must match the ladder deck to this share
+LADDER_TOLERANCE = 1e-3
+
+# Comparator ramp: FLAG_VALID rises at 0.5 us, then SNS ramps from 30 mV below the switch
+RAMP_START_S = 1e-6
+RAMP_LEAD_V = 0.03
+RAMP_AFTER_S = 300e-9
+RAMP_STEP_S = 0.5e-9
+RAMP_SOURCE_OHM = 100
 
 LADDER_TEMPS = (-40.0, 27.0, 125.0)
 
@@ -75,9 +87,10 @@ class Terms:
     mirror_ratio: float
     pass_to_sense: float
     comp_offset: float
-    sensitivity: float
+    conductance: float
+    capacitance: float
+    comp_delay: float
     ramp: float
-    lag: float
 
     @property
     def i_in(self):
@@ -92,8 +105,20 @@ class Terms:
         return self.pass_to_sense * self.i_ref
 
     @property
+    def sensitivity(self):
+        return 1 / (self.pass_to_sense * self.conductance)
+
+    @property
     def offset_shift(self):
         return self.comp_offset / self.sensitivity
+
+    @property
+    def sns_delay(self):
+        return self.capacitance / self.conductance
+
+    @property
+    def lag(self):
+        return self.sns_delay + self.comp_delay
 
     @property
     def lag_shift(self):
@@ -153,6 +178,138 @@ def relative_sigma(values):
     if mean == 0:
         raise ModelError("a spread about a zero mean")
     return statistics.stdev(values) / abs(mean)
+
+
+# Terms from the block runs
+
+def ladder_terms(figures):
+    """R at the corner and its temperature coefficients from the ladder deck."""
+    ratio = figures["kit_density"] / figures["plain_density"]
+    if not ratio >= LEAST_RESISTOR_NOISE:
+        raise ModelError(f"a ladder segment makes {ratio:.2f} of a plain resistor's noise, "
+                         "so the poly resistor models are silent")
+    out = {"ladder_kohm": figures["ladder_ohm"] / 1e3, "resistor_noise_ratio": ratio}
+    values = [figures[f"ladder_ohm_t{index}"] for index in range(len(LADDER_TEMPS))]
+    for temp, value in zip(LADDER_TEMPS, values):
+        out[f"ladder_kohm_{'m' if temp < 0 else ''}{abs(temp):g}c"] = value / 1e3
+    (cold, typical, hot), (t_cold, t_typical, t_hot) = values, LADDER_TEMPS
+    out["ladder_tc_cold_ppm"] = (typical / cold - 1) / (t_typical - t_cold) * 1e6
+    out["ladder_tc_hot_ppm"] = (hot / typical - 1) / (t_hot - t_typical) * 1e6
+    return figures["ladder_ohm"], out
+
+
+def vi_terms(figures):
+    """I_IN, the V/I offset, the fold ratio and the V/I converter's own ladder."""
+    if not figures["i_ladder"] > 0 or not figures["i_in"] > 0:
+        raise ModelError(f"the V/I converter carries {figures['i_ladder']:g} A in its ladder and "
+                         f"{figures['i_in']:g} A out")
+    return {"i_in": figures["i_in"],
+            "vref": figures["v_vref"],
+            "vi_offset": figures["v_fb"] - figures["v_vref"],
+            "fold_ratio": figures["i_in"] / figures["i_ladder"],
+            "ladder_ohm": figures["v_fb"] / figures["i_ladder"]}
+
+
+def ladder_disagreement(ladder_ohm, vi):
+    """The V/I converter's ladder against the ladder deck's, as a share."""
+    return vi["ladder_ohm"] / ladder_ohm - 1
+
+
+def check_ladder(ladder_ohm, vi):
+    share = ladder_disagreement(ladder_ohm, vi)
+    if abs(share) > LADDER_TOLERANCE:
+        raise ModelError(f"the V/I converter's ladder is {vi['ladder_ohm'] / 1e3:.2f} kohm against "
+                         f"{ladder_ohm / 1e3:.2f} kohm from the ladder deck ({share * 100:+.2f} %)")
+
+
+def zero_bracket(diff):
+    """Index of the first point past which SNS - OUT has risen through zero."""
+    for k in range(1, len(diff)):
+        if diff[k - 1] <= 0 < diff[k]:
+            return k
+    raise ModelError(f"SNS - OUT does not rise through zero over {diff[0] * 1e3:.2f} to {diff[-1] * 1e3:.2f} mV")
+
+
+def at_zero(diff, values):
+    k = zero_bracket(diff)
+    share = -diff[k - 1] / (diff[k] - diff[k - 1])
+    return values[k - 1] + share * (values[k] - values[k - 1])
+
+
+def slope_at_zero(diff, values):
+    k = zero_bracket(diff)
+    return (values[k] - values[k - 1]) / (diff[k] - diff[k - 1])
+
+
+def hold_terms(coarse, switch, vdd):
+    """M, the comparator's offset and the core's bias points, SNS held with the sense unit off."""
+    diff = coarse["diff"]
+    i_ref = at_zero(diff, coarse["i(vprobe)"])
+    i_in = at_zero(diff, coarse["i(viin)"])
+    if not i_in > 0 or not i_ref > 0:
+        raise ModelError(f"the held core takes {i_in:g} A at IIN and gives {i_ref:g} A at SNS")
+    offset = crossing(switch["diff"], switch["v(xcore.xcomp_raw)"], vdd / 2, True,
+                      switch["diff"][0], switch["diff"][-1])
+    return {"mirror_ratio": i_ref / i_in,
+            "i_in_core": i_in,
+            "i_ref_core": i_ref,
+            "conductance_off": slope_at_zero(diff, coarse["i(vprobe)"]),
+            "comp_offset": offset,
+            "v_gate": at_zero(diff, coarse["v(iin)"]),
+            "v_tail": at_zero(diff, coarse["v(xcore.xcomp_tail)"]),
+            "v_db13": at_zero(diff, coarse["v(xcore.xmirror_db13)"])}
+
+
+def ratio_terms(figures):
+    """N from the pass units' current over the sense unit's, SNS held at OUT and the mirror off."""
+    sense, load = figures["i_sense"], figures["i_load"]
+    if not 0 < sense < load:
+        raise ModelError(f"the sense unit gives {sense:g} A with the load at {load:g} A")
+    return {"pass_to_sense": (load - sense) / sense, "i_sense": sense, "i_mirror_off": figures["i_mirror"]}
+
+
+def slope_terms(sweep, figures):
+    """G and C_SNS at the held point, with the sense unit and the mirror on."""
+    diff = sweep["diff"]
+    conductance = slope_at_zero(diff, sweep["i(vprobe)"])
+    capacitance = figures["c_sns"]
+    if not conductance > 0:
+        raise ModelError(f"SNS has a conductance of {conductance:g} S")
+    if not capacitance > 0:
+        raise ModelError(f"SNS is not capacitive at {CAPACITANCE_HZ:g} Hz (Im(Y) / w = {capacitance:g} F)")
+    if abs(figures["g_sns"] / conductance - 1) > CONDUCTANCE_TOLERANCE:
+        raise ModelError(f"SNS conducts {figures['g_sns']:g} S at {CAPACITANCE_HZ:g} Hz and "
+                         f"{conductance:g} S in DC")
+    return {"conductance": conductance, "capacitance": capacitance,
+            "v_ctrl": at_zero(diff, sweep["v(ctrl)"]), "v_out": at_zero(diff, sweep["v(out)"])}
+
+
+def comparator_delay(waves, comp_offset, vdd, start):
+    """From SNS - OUT passing the offset on its ramp to FLAG passing half PV_IN."""
+    end = waves["time"][-1]
+    sns = crossing(waves["time"], waves["diff"], comp_offset, True, start, end)
+    flag = crossing(waves["time"], waves["v(flag)"], vdd / 2, True, start, end)
+    delay = flag - sns
+    if not delay > 0:
+        raise ModelError(f"FLAG rises {-delay * 1e9:.1f} ns before SNS reaches the comparator's offset")
+    return delay
+
+
+def build_terms(ladder_ohm, vi, hold, ratio, slope, comp_delay, ramp):
+    terms = Terms(ladder_ohm=ladder_ohm,
+                  vref=vi["vref"],
+                  vi_offset=vi["vi_offset"],
+                  fold_ratio=vi["fold_ratio"],
+                  mirror_ratio=hold["mirror_ratio"],
+                  pass_to_sense=ratio["pass_to_sense"],
+                  comp_offset=hold["comp_offset"],
+                  conductance=slope["conductance"],
+                  capacitance=slope["capacitance"],
+                  comp_delay=comp_delay,
+                  ramp=ramp)
+    if not terms.lag > 0:
+        raise ModelError(f"the lag is {terms.lag * 1e9:.1f} ns")
+    return terms
 
 
 # Logs
@@ -275,22 +432,33 @@ def ladder_subckt(netlist):
     return resistors
 
 
-def probe_top(netlist):
-    """The top level with a 0 V source between the V/I output and the mirror input."""
+def metered_vi(netlist):
+    """nowel_vi from the run's netlist with a 0 V source between fb and its ladder."""
+    ladder = {device.name.lower() for device in ladder_subckt(netlist)}
+    lines = [f".subckt nowel_vi_metered {' '.join(subckt_ports(netlist, 'nowel_vi'))}"]
+    for words in subcircuit_lines(netlist, "nowel_vi"):
+        if words[0].lower() in ladder:
+            words = ["fb_ladder" if word.lower() == "fb" else word for word in words]
+        lines.append(" ".join(words))
+    return lines + ["Vladder fb fb_ladder 0", ".ends", ""]
+
+
+def vi_blocks(netlist):
+    """The top level's V/I converter, master bias and power-down switches, and the V/I output net."""
     body = subcircuit_lines(TOP, "nowel")
-    ports = subckt_ports(TOP, "nowel")
-    vi_port = [port.lower() for port in subckt_ports(netlist, "nowel_vi")].index("iout")
-    core_port = [port.lower() for port in subckt_ports(netlist, "nowel_core")].index("iin")
-    vi = [words for words in body if words[-1].lower() == "nowel_vi"]
-    core = [words for words in body if words[-1].lower() == "nowel_core"]
-    if len(vi) != 1 or len(core) != 1:
-        raise ModelError(f"{TOP}: expected one V/I converter and one core")
-    net = vi[0][1 + vi_port]
-    if core[0][1 + core_port].lower() != net.lower():
-        raise ModelError(f"{TOP}: the V/I output {net} is not the mirror input")
-    vi[0][1 + vi_port] = f"{net}_vi"
-    lines = [f".subckt nowel {' '.join(ports)}"] + [" ".join(words) for words in body]
-    return lines + [f"Viin {net}_vi {net} 0", ".ends", ""]
+    kept = [list(words) for words in body if words[-1].lower() in ("nowel_vi", "nowel_bias", "nowel_pd")]
+    vi = [words for words in kept if words[-1].lower() == "nowel_vi"]
+    if len(kept) != 3 or len(vi) != 1:
+        raise ModelError(f"{TOP}: expected one V/I converter, master bias and power-down block")
+    output = vi[0][1 + [port.lower() for port in subckt_ports(netlist, "nowel_vi")].index("iout")]
+    vi[0][-1] = "nowel_vi_metered"
+    return [" ".join(words) for words in kept], output
+
+
+def mirror_diode(parts, node, prefix):
+    """The mirror input's units, repeated, as one diode from node to ground."""
+    return [parts.mirror_unit.line(f"{prefix}_{k}", (node, node, "0", "0"), multiplier=1)
+            for k in range(parts.mirror_inputs)]
 
 
 # Decks
@@ -323,10 +491,26 @@ def bench_deck(path, header, netlist, top, parameters):
     return "\n".join(circuit + lines[start:]) + "\n"
 
 
+def edited(circuit, drop, add):
+    """A bench circuit without the named elements, which it must hold, and with more lines."""
+    names = {name.lower() for name in drop}
+    found = {line.split()[0].lower() for line in circuit if line.split()}
+    missing = sorted(names - found)
+    if missing:
+        raise ModelError("the bench has no " + ", ".join(missing))
+    kept = [line for line in circuit if not (line.split() and line.split()[0].lower() in names)]
+    return kept + ["", *add, ""]
+
+
+def core_circuit(header, netlist, dropout, title):
+    return bench_circuit(CORE_BENCH, header, netlist, [], {"dropout": dropout}, title)[0]
+
+
 def control(lines, saved=None):
     """A control block. A save list also drops the noise vectors, so noise runs save everything."""
     chosen = ["save " + " ".join(saved)] if saved else []
-    return [".control", "set num_threads=1", *chosen, *lines, ".endc", ".end", ""]
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *chosen, *lines,
+            ".endc", ".end", ""]
 
 
 def prints(*names):
@@ -371,89 +555,151 @@ def ladder_lines(ladder):
             ".ends", ""]
 
 
-HOLD_FIGURES = ("i_ref", "conductance", "i_in", "v_fb", "v_vref", "v_gate", "v_db13", "v_tail", "vos")
+VI_FIGURES = ("i_in", "i_ladder", "v_fb", "v_vref")
 
 
-def hold_deck(header, netlist, top, vdd, dropout):
-    """SNS held about OUT with the sense and pass units off: I_REF, V/I and comparator offset."""
-    out = vdd - dropout
-    half = vdd / 2
-    lines = [f"* NOWEL blocks with SNS held at OUT, dropout {dropout:g} V",
-             f".include {header}",
-             f".param dropout={dropout:g}",
-             f".include {netlist}",
-             *top,
-             f".include {ENV}",
+def vi_deck(header, netlist, parts):
+    """The V/I converter on the master bias and the bench's VREF, into a diode like the mirror input."""
+    blocks, output = vi_blocks(netlist)
+    lines = ["* NOWEL V/I converter and master bias into a mirror input diode",
+             f".include {header}", f".include {netlist}", f".include {ENV}", *metered_vi(netlist),
              "Vpvin pvin 0 {vdd}",
-             "xrefs pvin 0 vref ibias bench_refs",
+             "Vvss vss 0 0",
              "Vpd pd 0 0",
-             "Rvalid flag_valid 0 100k",
+             "xrefs pvin 0 vref ibias bench_refs",
+             *blocks,
              "",
-             "* pass and sense units off, OUT held at vdd - dropout",
-             "Vctrl ctrl_src 0 {vdd}",
-             "Rctrl ctrl_src ctrl 1k",
-             "Vout out_src 0 {vdd - dropout}",
-             "Rout out_src out 1",
-             "xdut pvin 0 ctrl out vref ibias pd flag_valid flag nowel",
-             "",
-             "* SNS through 1 kohm, read on its own 0 V source",
-             f"Vsns sns_src 0 {out:.6g}",
-             "Rsns sns_src sns_probe 1k",
-             "Vprobe sns_probe xdut.xcore.sns 0",
+             "* the mirror input's units as a diode, read through its own 0 V source",
+             f"Viin {output} diode 0",
+             *mirror_diode(parts, "diode", "XDIODE"),
              ""]
-    sns, raw = "v(xdut.xcore.sns)", "v(xdut.xcore.xcomp_raw)"
-    saved = ["v(out)", sns, raw, "i(vprobe)", "i(v.xdut.viin)", "v(xdut.xvi.fb)", "v(vref)",
-             "v(xdut.iref)", "v(xdut.xcore.xmirror_db13)", "v(xdut.xcore.xcomp_tail)"]
+    steps = ["op",
+             "let i_in = i(viin)",
+             "let i_ladder = i(v.xvi.vladder)",
+             "let v_fb = v(xvi.fb)",
+             "let v_vref = v(vref)",
+             *prints(*VI_FIGURES)]
+    return "\n".join(lines + control(steps))
+
+
+SNS, RAW = "v(xcore.sns)", "v(xcore.xcomp_raw)"
+HOLD_VECTORS = ("diff", "i(vprobe)", "i(viin)", "v(iin)", "v(xcore.xcomp_tail)", "v(xcore.xmirror_db13)")
+SWITCH_VECTORS = ("diff", RAW)
+
+
+def held_core(header, netlist, dropout, source, ohm, title):
+    """The core bench with the pass and sense units off, OUT held, and SNS driven from source."""
+    circuit = core_circuit(header, netlist, dropout, title)
+    return edited(circuit, ("xhost", "Vload", "Iload"), [
+        "* pass and sense units off, OUT held at vdd - dropout",
+        "Vctrl ctrl_src 0 {vdd}",
+        "Rctrl ctrl_src ctrl 1k",
+        "Vout out_src 0 {vdd - dropout}",
+        "Rout out_src out 1",
+        "",
+        "* SNS driven through its source resistance and read on a 0 V source",
+        f"Vsns sns_src 0 {source}",
+        f"Rsns sns_src sns_probe {ohm:g}",
+        "Vprobe sns_probe xcore.sns 0"])
+
+
+def hold_deck(header, netlist, vdd, dropout, files):
+    """SNS swept about OUT with the sense unit off: I_REF, then the comparator's switch."""
+    out = vdd - dropout
+    circuit = held_core(header, netlist, dropout, f"{out:.6g}", 1e3,
+                        f"* NOWEL core with SNS held at OUT, dropout {dropout:g} V")
+    coarse, switch = files
+    saved = ["v(out)", SNS, RAW, "i(vprobe)", "i(viin)", "v(iin)", "v(xcore.xcomp_tail)",
+             "v(xcore.xmirror_db13)", "v(flag_valid)"]
     steps = [f"dc Vsns {out - HOLD_SPAN_V:.6g} {out + HOLD_SPAN_V:.6g} {HOLD_STEP_V:g}",
-             f"let diff = {sns} - v(out)",
-             "let probe_slope = deriv(i(vprobe)) / deriv(diff)",
-             "meas dc i_ref find i(vprobe) when diff=0 cross=1",
-             "meas dc conductance find probe_slope when diff=0 cross=1",
-             "meas dc i_in find i(v.xdut.viin) when diff=0 cross=1",
-             "meas dc v_fb find v(xdut.xvi.fb) when diff=0 cross=1",
-             "meas dc v_vref find v(vref) when diff=0 cross=1",
-             "meas dc v_gate find v(xdut.iref) when diff=0 cross=1",
-             "meas dc v_db13 find v(xdut.xcore.xmirror_db13) when diff=0 cross=1",
-             "meas dc v_tail find v(xdut.xcore.xcomp_tail) when diff=0 cross=1",
-             f"meas dc switch_src when {raw}={half:.6g} cross=1",
-             *prints(*HOLD_FIGURES[:-1]),
+             f"let diff = {SNS} - v(out)",
+             f"wrdata {coarse} " + " ".join(HOLD_VECTORS),
+             f"meas dc switch_src when {RAW}={vdd / 2:.6g} cross=1",
              f"let switch_low = switch_src - {SWITCH_SPAN_V:g}",
              f"let switch_high = switch_src + {SWITCH_SPAN_V:g}",
+             "print switch_high",
              f"dc Vsns $&switch_low $&switch_high {SWITCH_STEP_V:g}",
-             f"let diff = {sns} - v(out)",
-             f"meas dc vos find diff when {raw}={half:.6g} cross=1",
-             "print vos"]
-    return "\n".join(lines + control(steps, saved))
-
-
-CORE_FIGURES = ("i_bal_core", "sensitivity_core", "i_in_core", "v_ctrl_core", "v_out_core")
-
-
-def core_dc_deck(header, netlist, dropout, expected):
-    """The core bench in DC with FLAG_VALID low: the load at which SNS equals OUT, and dV/dI there."""
-    circuit, _ = bench_circuit(CORE_BENCH, header, netlist, [], {"dropout": dropout},
-                               f"* NOWEL core bench in DC, dropout {dropout:g} V")
-    low, high = expected * (1 - BALANCE_SPAN), expected * (1 + BALANCE_SPAN)
-    step = (high - low) / (BALANCE_POINTS - 1)
-    saved = ["v(out)", "v(xcore.sns)", "v(ctrl)", "i(viin)"]
-    steps = [f"dc Iload {low:.6g} {high:.6g} {step:.6g}",
-             "let diff = v(xcore.sns) - v(out)",
-             "let slope = deriv(diff)",
-             "meas dc i_bal_core when diff=0 cross=1",
-             "meas dc sensitivity_core find slope at=i_bal_core",
-             "meas dc i_in_core find i(viin) at=i_bal_core",
-             "meas dc v_ctrl_core find v(ctrl) at=i_bal_core",
-             "meas dc v_out_core find v(out) at=i_bal_core",
-             *prints(*CORE_FIGURES)]
+             f"let diff = {SNS} - v(out)",
+             f"wrdata {switch} " + " ".join(SWITCH_VECTORS)]
     return "\n".join(circuit + control(steps, saved))
+
+
+COMPARATOR_VECTORS = ("diff", "v(flag)")
+
+
+def ramp_source(vdd, dropout, comp_offset, slope):
+    """PWL that holds SNS below the switch until FLAG_VALID is high, then ramps it past."""
+    start = vdd - dropout + comp_offset - RAMP_LEAD_V
+    stop = float(f"{RAMP_START_S + RAMP_LEAD_V / slope + RAMP_AFTER_S:.6g}")
+    end = start + slope * (stop - RAMP_START_S)
+    return f"PWL(0 {start:.6g} {RAMP_START_S:.6g} {start:.6g} {stop:.6g} {end:.6g})", stop
+
+
+def comparator_deck(header, netlist, vdd, dropout, comp_offset, slope, data):
+    """SNS ramped at S times the trip bench's load ramp, with the sense unit off."""
+    source, stop = ramp_source(vdd, dropout, comp_offset, slope)
+    circuit = held_core(header, netlist, dropout, source, RAMP_SOURCE_OHM,
+                        f"* NOWEL comparator on a ramp at SNS, dropout {dropout:g} V")
+    steps = [f"tran {RAMP_STEP_S:g} {stop:.6g} 0 {RAMP_STEP_S:g}",
+             f"let diff = {SNS} - v(out)",
+             f"wrdata {data} " + " ".join(COMPARATOR_VECTORS)]
+    return "\n".join(circuit + control(steps, ["v(out)", SNS, "v(flag)"])), stop
+
+
+RATIO_FIGURES = ("i_sense", "i_load", "i_mirror")
+
+
+def ratio_deck(header, netlist, dropout, load):
+    """The core bench with the mirror input at VSS and SNS tied to OUT through a 0 V source."""
+    circuit = core_circuit(header, netlist, dropout, f"* NOWEL sense-to-pass ratio, dropout {dropout:g} V")
+    circuit = edited(circuit, ("xrefs", "Iload"), [
+        "* mirror input at VSS, so the mirror carries nothing",
+        "Riin iin_src 0 1k",
+        f"Iload load 0 {load:.6g}",
+        "",
+        "* SNS at OUT, the sense unit's current read on its own 0 V source",
+        "Vprobe xcore.sns out 0"])
+    steps = ["op",
+             "let i_sense = i(vprobe)",
+             "let i_load = i(vload)",
+             "let i_mirror = i(viin)",
+             *prints(*RATIO_FIGURES)]
+    return "\n".join(circuit + control(steps))
+
+
+SLOPE_VECTORS = ("diff", "i(vprobe)", "v(ctrl)", "v(out)")
+SLOPE_FIGURES = ("g_sns", "c_sns")
+
+
+def slope_deck(header, netlist, vdd, dropout, load, data):
+    """The core bench with its load at the balance and SNS swept about OUT, then its admittance."""
+    out = vdd - dropout
+    circuit = core_circuit(header, netlist, dropout, f"* NOWEL conductance at SNS, dropout {dropout:g} V")
+    circuit = edited(circuit, ("Iload",), [
+        f"Iload load 0 {load:.6g}",
+        "",
+        "* SNS driven through 1 kohm and read on a 0 V source",
+        f"Vsns sns_src 0 {out:.6g} ac 1",
+        "Rsns sns_src sns_probe 1k",
+        "Vprobe sns_probe xcore.sns 0"])
+    steps = [f"dc Vsns {out - SLOPE_SPAN_V:.6g} {out + SLOPE_SPAN_V:.6g} {SLOPE_STEP_V:g}",
+             f"let diff = {SNS} - v(out)",
+             f"wrdata {data} " + " ".join(SLOPE_VECTORS),
+             f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+             f"let admittance = i(vprobe) / {SNS}",
+             "let g_sns = real(admittance)",
+             f"let c_sns = imag(admittance) / {2 * math.pi * CAPACITANCE_HZ:.9g}",
+             *prints(*SLOPE_FIGURES)]
+    return "\n".join(circuit + control(steps, ["v(out)", SNS, "i(vprobe)", "v(ctrl)"]))
 
 
 def noise_deck(header, netlist, dropout, load):
     """Noise at the comparator's first stage with the load at the static trip, and its gain from SNS."""
     circuit, _ = bench_circuit(TRIP_BENCH, header, netlist, [f".include {TOP}"], {"dropout": dropout},
                                f"* NOWEL threshold noise, dropout {dropout:g} V")
-    circuit = [f"Iload load 0 dc {load:.6g}" if line.split()[:1] == ["Iload"] else line for line in circuit]
-    circuit += ["* test current into SNS, the noise input", "Itest 0 xenv.xdut.xcore.sns dc 0 ac 1", ""]
+    circuit = edited(circuit, ("Iload",), [f"Iload load 0 dc {load:.6g}",
+                                           "* test current into SNS, the noise input",
+                                           "Itest 0 xenv.xdut.xcore.sns dc 0 ac 1"])
     low, high = NOISE_BAND_HZ
     sns, d2 = "v(xenv.xdut.xcore.sns)", "v(xenv.xdut.xcore.xcomp_d2)"
     steps = [f"ac lin 1 {low:g} {low:g}",
@@ -533,7 +779,7 @@ def mismatch_deck(header, netlist, ladder, parts, points):
         lines += [f"Vld{k} ladder_top ladder{k} 0", f"XLD{k} ladder{k} 0 nowel_ladder"]
     reads["ladder"] = [f"i(vld{k})" for k in range(LADDER_COPIES)]
 
-    # mirror units at the macro's gate and finger drain
+    # mirror units at the held core's gate and finger drain
     first = points[DROPOUTS[0]]
     lines += ["", f"Vmirror_gate mirror_gate 0 {first.v_gate:.6g}",
               f"Vmirror_drain mirror_drain 0 {first.v_db13:.6g}"]
@@ -668,6 +914,32 @@ def load_noise(v_rms, stage_gain, sensitivity):
     return v_rms / stage_gain / sensitivity
 
 
+def check_solver(log, where):
+    """The noise run must use the sparse solver, since KLU breaks .noise."""
+    if "Using SPARSE" not in log or "Using KLU" in log:
+        raise ModelError(f"{where}: the noise analysis did not run on the sparse solver")
+
+
+def noise_terms(log, core, sensitivity, t):
+    """Threshold noise referred to the load, in total and by group, from one noise run."""
+    check_solver(log, f"noise_{t}")
+    gain = read_figures(log, ("stage_gain",))["stage_gain"]
+    groups, _ = noise_by_group(log, core)
+    detector = math.sqrt(sum(value ** 2 for group, value in groups.items() if group != "bench"))
+    out = {f"noise_ua_rms_{t}": load_noise(detector, gain, sensitivity) * 1e6}
+    for group, value in groups.items():
+        if value > 0:
+            out[f"noise_{group}_ua_{t}"] = load_noise(value, gain, sensitivity) * 1e6
+    out[f"comparator_gain_{t}"] = gain
+    return out
+
+
+def worst_noise(out):
+    """The larger of the dropouts' noise figures, and its dropout."""
+    dropout, value = worst([(dropout, out[f"noise_ua_rms_{tag(dropout)}"]) for dropout in DROPOUTS])
+    return value, dropout
+
+
 # Runs
 
 @dataclass
@@ -724,20 +996,13 @@ LADDER_FIGURES = ("ladder_ohm", "segment_ohm", "ladder_ohm_t0", "ladder_ohm_t1",
                   "kit_density", "plain_density")
 
 
-def ladder_figures(run, ladder):
-    figures = read_figures(run.simulate("ladder", ladder_deck(run.header, ladder, run.temp)), LADDER_FIGURES)
-    ratio = figures["kit_density"] / figures["plain_density"]
-    if not ratio >= LEAST_RESISTOR_NOISE:
-        raise ModelError(f"a ladder segment makes {ratio:.2f} of a plain resistor's noise, "
-                         "so the poly resistor models are silent")
-    out = {"ladder_kohm": figures["ladder_ohm"] / 1e3, "resistor_noise_ratio": ratio}
-    values = [figures[f"ladder_ohm_t{index}"] for index in range(len(LADDER_TEMPS))]
-    for temp, value in zip(LADDER_TEMPS, values):
-        out[f"ladder_kohm_{'m' if temp < 0 else ''}{abs(temp):g}c"] = value / 1e3
-    (cold, typical, hot), (t_cold, t_typical, t_hot) = values, LADDER_TEMPS
-    out["ladder_tc_cold_ppm"] = (typical / cold - 1) / (t_typical - t_cold) * 1e6
-    out["ladder_tc_hot_ppm"] = (hot / typical - 1) / (t_hot - t_typical) * 1e6
-    return figures["ladder_ohm"], out
+def ladder_run(run, ladder):
+    return ladder_terms(read_figures(run.simulate("ladder", ladder_deck(run.header, ladder, run.temp)),
+                                     LADDER_FIGURES))
+
+
+def vi_run(run, parts):
+    return vi_terms(read_figures(run.simulate("vi", vi_deck(run.header, run.netlist, parts)), VI_FIGURES))
 
 
 @dataclass
@@ -745,67 +1010,73 @@ class Point:
     """Block figures at one dropout."""
     terms: Terms
     transistors: float
+    hold: dict
+    ratio: dict
+    slope: dict
     v_ctrl: float
     v_out: float
     v_tail: float
     v_gate: float
     v_db13: float
-    conductance_off: float
 
 
-def dropout_point(run, top, ladder_ohm, dropout):
-    hold = read_figures(run.simulate(f"hold_{tag(dropout)}",
-                                     hold_deck(run.header, run.netlist, top, run.vdd, dropout)), HOLD_FIGURES)
-    mirror_ratio = hold["i_ref"] / hold["i_in"]
+def dropout_point(run, ladder_ohm, vi, dropout):
+    t = tag(dropout)
+    trip_ramp = pwl_points(TRIP_BENCH.read_text())
 
-    # sense-to-pass ratio and slope from the core bench in DC, then the lag on its ramp
-    core = read_figures(run.simulate(f"core_tran_{tag(dropout)}",
-                                     bench_deck(CORE_BENCH, run.header, run.netlist, [], {"dropout": dropout})),
-                        ("i_trip", "i_in"))
-    expected = PASS_UNITS * mirror_ratio * core["i_in"]
-    core.update(read_figures(run.simulate(f"core_dc_{tag(dropout)}",
-                                          core_dc_deck(run.header, run.netlist, dropout, expected)), CORE_FIGURES))
-    core_static = core["i_bal_core"] + hold["vos"] / core["sensitivity_core"]
-    lag = (core["i_trip"] - core_static) / ramp_at(pwl_points(CORE_BENCH.read_text()), core["i_trip"])
+    # mirror ratio and comparator offset, sense unit off
+    files = (f"hold_{t}_coarse.dat", f"hold_{t}_switch.dat")
+    log = run.simulate(f"hold_{t}", hold_deck(run.header, run.netlist, run.vdd, dropout, files))
+    out = run.vdd - dropout
+    coarse = read_waveforms(run.folder / files[0], "v-sweep", HOLD_VECTORS, out + HOLD_SPAN_V)
+    # ngspice hands $&switch_high to the sweep with six digits
+    stop = float(f"{read_figures(log, ('switch_high',))['switch_high']:.6g}")
+    switch = read_waveforms(run.folder / files[1], "v-sweep", SWITCH_VECTORS, stop)
+    hold = hold_terms(coarse, switch, run.vdd)
+
+    # sense-to-pass ratio with the mirror off, load at the expected balance
+    expected = PASS_UNITS * hold["mirror_ratio"] * vi["i_in"]
+    ratio = ratio_terms(read_figures(run.simulate(f"ratio_{t}", ratio_deck(run.header, run.netlist, dropout,
+                                                                          expected)), RATIO_FIGURES))
+
+    # conductance and capacitance at SNS, load at the core bench's own balance
+    load = ratio["pass_to_sense"] * hold["mirror_ratio"] * hold["i_in_core"]
+    data = f"slope_{t}.dat"
+    log = run.simulate(f"slope_{t}", slope_deck(run.header, run.netlist, run.vdd, dropout, load, data))
+    sweep = read_waveforms(run.folder / data, "v-sweep", SLOPE_VECTORS, out + SLOPE_SPAN_V)
+    slope = slope_terms(sweep, read_figures(log, SLOPE_FIGURES))
+
+    # comparator delay on the ramp that SNS sees at the trip bench's load ramp
+    ramp = ramp_at(trip_ramp, expected)
+    sns_slope = ramp / (ratio["pass_to_sense"] * slope["conductance"])
+    data = f"comparator_{t}.dat"
+    text, stop = comparator_deck(run.header, run.netlist, run.vdd, dropout, hold["comp_offset"], sns_slope, data)
+    run.simulate(f"comparator_{t}", text)
+    waves = read_waveforms(run.folder / data, "time", COMPARATOR_VECTORS, stop)
+    delay = comparator_delay(waves, hold["comp_offset"], run.vdd, RAMP_START_S)
+
+    terms = build_terms(ladder_ohm, vi, hold, ratio, slope, delay, ramp)
 
     # whole circuit on the ramp
-    trip = read_figures(run.simulate(f"trip_{tag(dropout)}",
+    trip = read_figures(run.simulate(f"trip_{t}",
                                      bench_deck(TRIP_BENCH, run.header, run.netlist, [f".include {TOP}"],
                                                 {"dropout": dropout})), ("trip_ma",))["trip_ma"] * 1e-3
-
-    terms = Terms(ladder_ohm=ladder_ohm,
-                  vref=hold["v_vref"],
-                  vi_offset=hold["v_fb"] - hold["v_vref"],
-                  fold_ratio=hold["i_in"] * ladder_ohm / hold["v_fb"],
-                  mirror_ratio=mirror_ratio,
-                  pass_to_sense=core["i_bal_core"] / (mirror_ratio * core["i_in_core"]),
-                  comp_offset=hold["vos"],
-                  sensitivity=core["sensitivity_core"],
-                  ramp=ramp_at(pwl_points(TRIP_BENCH.read_text()), PASS_UNITS * mirror_ratio * hold["i_in"]),
-                  lag=lag)
-    return Point(terms, trip, core["v_ctrl_core"], core["v_out_core"], hold["v_tail"], hold["v_gate"],
-                 hold["v_db13"], hold["conductance"])
+    return Point(terms, trip, hold, ratio, slope, slope["v_ctrl"], slope["v_out"], hold["v_tail"],
+                 hold["v_gate"], hold["v_db13"])
 
 
-def noise_figures(run, points):
+def noise_run(run, points):
     core = core_groups(run.netlist)
     out = {}
     for dropout, point in points.items():
         terms = point.terms
         log = run.simulate(f"noise_{tag(dropout)}",
                            noise_deck(run.header, run.netlist, dropout, terms.balance + terms.offset_shift))
-        gain = read_figures(log, ("stage_gain",))["stage_gain"]
-        groups, _ = noise_by_group(log, core)
-        detector = math.sqrt(sum(value ** 2 for group, value in groups.items() if group != "bench"))
-        out[f"noise_ua_rms_{tag(dropout)}"] = load_noise(detector, gain, terms.sensitivity) * 1e6
-        for group, value in groups.items():
-            if value > 0:
-                out[f"noise_{group}_ua_{tag(dropout)}"] = load_noise(value, gain, terms.sensitivity) * 1e6
-        out[f"comparator_gain_{tag(dropout)}"] = gain
+        out.update(noise_terms(log, core, terms.sensitivity, tag(dropout)))
     return out
 
 
-def mismatch_figures(run, ladder, parts, points):
+def mismatch_run(run, ladder, parts, points):
     header = run.folder / "header_mismatch.spice"
     header.write_text(mismatch_header(run.header.read_text()))
     text, reads = mismatch_deck(header, run.netlist, ladder, parts, points)
@@ -814,13 +1085,16 @@ def mismatch_figures(run, ladder, parts, points):
 
 
 def run_model(run):
-    top = probe_top(run.netlist)
     ladder = ladder_subckt(run.netlist)
     parts = core_parts(run.netlist)
-    ladder_ohm, out = ladder_figures(run, ladder)
-    points = {dropout: dropout_point(run, top, ladder_ohm, dropout) for dropout in DROPOUTS}
-    out.update(noise_figures(run, points))
-    spreads, shared = mismatch_figures(run, ladder, parts, points)
+    ladder_ohm, out = ladder_run(run, ladder)
+    vi = vi_run(run, parts)
+    out["ladder_vi_kohm"] = vi["ladder_ohm"] / 1e3
+    out["ladder_disagreement_pct"] = ladder_disagreement(ladder_ohm, vi) * 100
+    check_ladder(ladder_ohm, vi)
+    points = {dropout: dropout_point(run, ladder_ohm, vi, dropout) for dropout in DROPOUTS}
+    out.update(noise_run(run, points))
+    spreads, shared = mismatch_run(run, ladder, parts, points)
     return points, spreads, shared, parts, out
 
 
@@ -848,15 +1122,21 @@ def report(run, points, spreads, shared, parts, out):
             f"i_in_ua_{t}": terms.i_in * 1e6,
             f"vi_offset_mv_{t}": terms.vi_offset * 1e3,
             f"fold_ratio_{t}": terms.fold_ratio,
+            f"i_in_core_ua_{t}": point.hold["i_in_core"] * 1e6,
             f"mirror_ratio_{t}": terms.mirror_ratio,
             f"i_ref_ua_{t}": terms.i_ref * 1e6,
             f"pass_to_sense_{t}": terms.pass_to_sense,
+            f"mirror_off_na_{t}": point.ratio["i_mirror_off"] * 1e9,
             f"balance_ma_{t}": terms.balance * 1e3,
+            f"sns_conductance_us_{t}": terms.conductance * 1e6,
+            f"sns_conductance_off_us_{t}": point.hold["conductance_off"] * 1e6,
             f"sensitivity_mv_per_ua_{t}": terms.sensitivity * 1e-3,
             f"mv_per_pct_{t}": terms.sensitivity * terms.balance / 100 * 1e3,
-            f"sns_conductance_off_us_{t}": point.conductance_off * 1e6,
             f"comp_offset_mv_{t}": terms.comp_offset * 1e3,
             f"offset_shift_ua_{t}": terms.offset_shift * 1e6,
+            f"sns_capacitance_ff_{t}": terms.capacitance * 1e15,
+            f"sns_delay_ns_{t}": terms.sns_delay * 1e9,
+            f"comp_delay_ns_{t}": terms.comp_delay * 1e9,
             f"lag_ns_{t}": terms.lag * 1e9,
             f"lag_shift_ua_{t}": terms.lag_shift * 1e6,
             f"sigma_sense_pct_{t}": spread.sense * 100,
@@ -871,7 +1151,7 @@ def report(run, points, spreads, shared, parts, out):
                     "mirror_units_in": parts.mirror_inputs,
                     "mirror_units_out": parts.mirror_outputs})
     figures.update(out)
-    figures["noise_ua_rms"] = max(out[f"noise_ua_rms_{tag(dropout)}"] for dropout in DROPOUTS)
+    figures["noise_ua_rms"] = worst_noise(out)[0]
     figures["model_simulations"] = run.count
     print(f"{run.count} ngspice runs took {run.seconds:.0f} s.")
     for name, value in figures.items():
