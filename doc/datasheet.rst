@@ -215,9 +215,9 @@ names the run that made it.
      - ``make mc JOBS=6`` on commit 75336a9: the trip bench with 200 mismatch
        samples at ff_cold and ss_hot, both dropouts.
      - extracted
-   * - model 5d2a01d
-     - ``signoff sim signoff/nowel.toml model`` at the five corners on
-       commit 5d2a01d.
+   * - model c1554a1
+     - ``signoff sim signoff/nowel.toml model --samples 0 -j 2`` at the five
+       corners on commit c1554a1.
      - extracted
    * - plots cc6d62b
      - The ``signoff sim`` runs of ``make plots`` on commit cc6d62b: the trip
@@ -394,12 +394,12 @@ names the run that made it.
    * - Model against the transistors, trip current
      - worse of the two dropouts
      -
-     - 0.09
-     - 0.25 (ff_hot)
+     - 0.07
+     - 0.11 (ff_hot)
      - %
      - at most 3
      - model
-     - model 5d2a01d
+     - model c1554a1
 
 Where a row has two dropouts, the typical figure is the worse of the two, and
 for the mismatch rows it is the range from mean - 3 sigma to mean + 3 sigma.
@@ -414,14 +414,17 @@ Model error budget
 ------------------
 
 The model (``model/nowel_model.py``, run as the ``model`` bench) writes the
-trip as I_trip = N M k_fold (VREF + V_os,VI) / R(T) + V_os,C / S + r t_lag.
-Each term comes from a block simulation at the corner of the run: the ladder
-alone, the macro with SNS held at OUT (I_IN, M and the comparator offset
-V_os,C), and the core bench in DC and on its ramp (N, the slope S of SNS - OUT
-against the load, and the lag). The model's trip is then held against the
-extracted core's on the trip bench in the same run. The Trip-current model
-document gives the equations and every deck. Run model 5d2a01d, figures at
-0.2 / 0.6 V dropout where they differ.
+trip as I_trip = N M k_fold (VREF + V_os,VI) / R(T) + V_os,C / S + r t_lag,
+with S = 1 / (N G) and t_lag = C_SNS / G + t_comp. Each term comes from a
+block simulation of its own at the corner of the run, and none of them holds
+the decision loop on the load ramp: the ladder alone (R), the V/I converter on
+the master bias (I_IN and k_fold), the core with SNS held and the sense unit
+off (M and the comparator offset V_os,C), the core with the mirror off (N),
+the core at its balance (the conductance G and capacitance C_SNS at SNS), and
+the comparator on a ramp at SNS (t_comp). The model's trip is then held
+against the extracted core's on the trip bench in the same run. The
+Trip-current model document gives the equations and every deck. Run model
+c1554a1, figures at 0.2 / 0.6 V dropout where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -440,68 +443,69 @@ document gives the equations and every deck. Run model 5d2a01d, figures at
    * - tt
      - 525.5
      - 0.952
-     - 5.005
+     - 5.005 / 5.003
      - 1000.0
      - 9 / 6
-     - 55 / 65
-     - 4.831 / 4.836
+     - 57 / 66
+     - 4.833 / 4.837
      - 4.835 / 4.840
-     - 0.09
+     - 0.07
      - 0.37 / 0.38
    * - ss_hot
      - 614.7
-     - 0.815
-     - 5.003
-     - 1000.1
+     - 0.814
+     - 5.003 / 5.002
+     - 1000.9
      - 8 / 5
-     - 63 / 79
-     - 4.146 / 4.158
+     - 62 / 79
+     - 4.150 / 4.162
      - 4.150 / 4.160
-     - 0.11
+     - 0.05
      - 0.28 / 0.28
    * - ss_cold
      - 562.8
      - 0.888
-     - 5.005
+     - 5.005 / 5.002
      - 1000.0
      - 6 / 3
-     - 56 / 76
-     - 4.508 / 4.524
+     - 59 / 76
+     - 4.511 / 4.523
      - 4.515 / 4.525
-     - 0.15
+     - 0.09
      - 0.42 / 0.43
    * - ff_cold
      - 450.2
      - 1.111
-     - 5.010
-     - 999.9
+     - 5.010 / 5.006
+     - 1000.0
      - 11 / 8
-     - 52 / 56
-     - 5.631 / 5.628
+     - 51 / 57
+     - 5.630 / 5.629
      - 5.635 / 5.635
-     - 0.12
+     - 0.11
      - 0.51 / 0.52
    * - ff_hot
      - 491.6
      - 1.022
-     - 5.006
-     - 1000.1
-     - 43 / 31
-     - 54 / 62
-     - 5.212 / 5.207
+     - 5.006 / 5.004
+     - 1000.8
+     - 43 / 32
+     - 57 / 62
+     - 5.219 / 5.211
      - 5.225 / 5.215
-     - 0.25
+     - 0.11
      - 0.33 / 0.33
 
-The agreement is 0.25 % or better against the limit of 3 %. The ladder sets
+The agreement is 0.11 % or better against the limit of 3 %. The ladder sets
 almost all of the spread between corners (450 to 615 kohm), because both of
 its poly resistors drift upwards with temperature and the MOS corner files
 move the poly width as well. The mirror ratio (5.00 to 5.01) and the
-sense-to-pass ratio (1000.0) hardly move. The lag adds 0.9 to 1.9 % of the
-trip, and the offset 0.1 to 0.2 %, except at ff_hot (0.8 %), where the
-comparator's offset grows to 7 mV. The predicted 3 sigma comes from seeded
-copies of each matching part, and the sense unit is its largest term
-everywhere (1.8 to 2.8 % sigma).
+sense-to-pass ratio (1000.0 to 1000.9) hardly move. The lag adds 0.9 to 1.9 %
+of the trip, split about evenly between the sense node's own time constant
+C_SNS / G and the comparator's delay, and the offset 0.1 to 0.2 %, except at ff_hot
+(0.8 %), where the comparator's offset grows to 7 mV. The predicted 3 sigma
+comes from seeded copies of each matching part, and the sense unit is its
+largest term everywhere (1.8 to 2.8 % sigma).
 
 Noise estimate
 --------------
@@ -510,7 +514,7 @@ This is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. A ``.noise`` run of the trip bench with the
 load held at the static trip gives the noise at the comparator's first stage
 from 1 kHz to 1 GHz, referred back through the stage's gain and the slope S
-to the load current. Run model 5d2a01d, in uA rms.
+to the load current. Run model c1554a1, in uA rms.
 
 .. list-table::
    :header-rows: 1
@@ -520,30 +524,34 @@ to the load current. Run model 5d2a01d, in uA rms.
      - 0.6 V dropout
      - Largest shares at 0.2 V
    * - tt
-     - 8.8
+     - 8.9
      - 5.5
      - mirror 7.1, sense unit 3.6
    * - ss_hot
-     - 8.7
-     - 15.3
-     - mirror 6.9, sense unit 3.7
-   * - ss_cold
-     - 6.6
-     - 3.7
-     - mirror 5.2, sense unit 2.7
-   * - ff_cold
+     - 6.4
      - 5.4
+     - mirror 5.0, sense unit 2.7
+   * - ss_cold
+     - 6.3
+     - 3.8
+     - mirror 5.0, sense unit 2.6
+   * - ff_cold
+     - 5.3
      - 4.6
      - mirror 4.2, sense unit 2.2
    * - ff_hot
      - 8.4
-     - 7.9
-     - mirror 6.4, sense unit 3.5
+     - 8.1
+     - mirror 6.4, sense unit 3.4
 
-The worst, 15 uA at ss_hot and 0.6 V, is 0.4 % of the trip, far below the
-3-sigma mismatch spread of about 7 %. The mirror's channel noise is the
-largest part. The kit's poly resistors make thermal noise in these models (a
-res_high_po segment reads 1.00 times a plain resistor of the same value).
+The worst, 8.9 uA at tt and 0.2 V, is 0.2 % of the trip, far below the
+3-sigma mismatch spread of about 8 %. The mirror's channel noise is the
+largest part. The estimate is good to a factor of about three only, since it
+moved between 5 and 15 uA when the load of the noise run was moved by a few uA
+about the static trip (Trip-current model, Noise estimate), but even 15 uA is
+below 0.4 % of the trip. The kit's poly resistors make thermal noise in these
+models (a res_high_po segment reads 1.00 times a plain resistor of the same
+value).
 
 Host conditions
 ---------------

@@ -84,7 +84,7 @@ netlist. "Worst" is the worst figure over the five corners (tt, ss_hot,
 ss_cold, ff_cold, ff_hot) and both dropouts, with 30 mismatch samples where
 the row asks for them. Only the model_agreement row holds a figure of the
 model, from `signoff sim signoff/nowel.toml model` at the five corners on
-commit `5d2a01d` (extracted core); the Trip-current model document gives its
+commit `c1554a1` (extracted core); the Trip-current model document gives its
 terms, spreads and noise estimate.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
@@ -104,7 +104,7 @@ terms, spreads and noise estimate.
 | short_host (project): the same with 25 uA of host drive | at most 1 us | 0.21 us | 0.77 us (ss_cold, no load) | 0.34 us | 0.80 us (ss_cold, no load) | met |
 | trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | | | 3.74 (ff_rc_high_hot) to 6.52 mA (ss_rc_low_cold) | met |
 | core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | | | 5070 to 5075 | 5070 to 5086 (ss_hot) | met |
-| model_agreement: model against transistors | at most 3 % | | | 0.09 % | 0.25 % (ff_hot, 0.2 V) | met |
+| model_agreement: model against transistors | at most 3 % | | | 0.07 % | 0.11 % (ff_hot, 0.2 V) | met |
 | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
 | trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | missed, stretch |
 | ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN, worst of four phases | at most 4 % | 0.42 % | 0.49 % (ss_cold) | 0.41 % | 0.44 % (ss_cold) | met, stretch |
