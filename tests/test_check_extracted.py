@@ -37,3 +37,17 @@ def test_other_cell_extracted_does_not_count(tmp_path):
 
 def test_no_runs_fails(tmp_path):
     assert check_extracted.main([str(tmp_path / "missing"), "nowel_core"]) == 1
+
+
+def test_runs_without_cells_are_counted_apart(tmp_path, capsys):
+    make_run(tmp_path, "trip", "tt_dropout_0.2", ["nowel_core, extracted by Magic"])
+    make_run(tmp_path, "seq_bench", "tt", [])
+    assert check_extracted.main([str(tmp_path), "nowel_core"]) == 0
+    out = capsys.readouterr().out
+    assert "extracted in 1 of 1 runs" in out
+    assert "1 runs simulate no cells" in out
+
+
+def test_runs_without_cells_alone_fail(tmp_path):
+    make_run(tmp_path, "seq_bench", "tt", [])
+    assert check_extracted.main([str(tmp_path), "nowel_core"]) == 1

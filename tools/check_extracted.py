@@ -11,6 +11,12 @@ def runs(folder):
     return sorted((folder / "spec").glob("*/*/cells.spice"))
 
 
+def holds_cells(cells_file):
+    """False for a run that simulates no cell at all, such as a logic bench."""
+    with open(cells_file) as lines:
+        return any(line.split()[:1] == [".subckt"] for line in lines)
+
+
 def extracted(cells_file, cell):
     """True when the run's cells file carries the cell as extracted by Magic."""
     heading = f"* {cell}, extracted by Magic"
@@ -24,10 +30,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", help="cells that must be extracted in every run")
     args = parser.parse_args(argv)
 
-    found = runs(args.folder)
+    every = runs(args.folder)
+    found = [path for path in every if holds_cells(path)]
     if not found:
-        print(f"check_extracted: no bench runs under {args.folder}", file=sys.stderr)
+        print(f"check_extracted: no bench runs with cells under {args.folder}", file=sys.stderr)
         return 1
+    if len(found) < len(every):
+        print(f"{args.folder.name}: {len(every) - len(found)} runs simulate no cells")
 
     status = 0
     for cell in args.cells:

@@ -75,45 +75,45 @@ The figures below hold for this host. The benches model it in `bench/env.inc`.
 ## Results
 
 Every row of the specification and of the project's own configuration. The
-extracted column comes from the CI run of commit `9ed244a` on a clean clone
-(`make test`, 2026-12-24), with `nowel_core` extracted by Magic in all 397 bench
-runs of `signoff/nowel.toml` and the other blocks schematic. The schematic
-column comes from `signoff sim signoff/nowel.toml ... --schematic` on commit
-`75336a9`, with the same circuits and the core simulated from its SPICE
-netlist. "Worst" is the worst figure over the five corners (tt, ss_hot,
-ss_cold, ff_cold, ff_hot) and both dropouts, with 30 mismatch samples where
-the row asks for them. Only the model_agreement row holds a figure of the
-model, from `signoff sim signoff/nowel.toml model` at the five corners on
-commit `c1554a1` (extracted core); the Trip-current model document gives its
-terms, spreads and noise estimate.
+extracted column comes from the CI run of commit `0131d53` on a clean clone
+(`.ci/run` with an empty HOME, 2026-12-24, 16 min), with `nowel_core`
+extracted by Magic in all 402 bench runs of `signoff/nowel.toml` that
+simulate cells (the three sequencer runs simulate none) and the other blocks
+schematic. No circuit has changed since the CI run of `9ed244a`, and both
+gave the same figures. The schematic column comes from `signoff sim
+signoff/nowel.toml ... --schematic` on commit `75336a9`, with the same
+circuits and the core simulated from its SPICE netlist. The model column
+comes from the `model` bench of the same CI run (the Trip-current model
+document gives its terms, spreads and noise estimate). "Worst" is the worst
+figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both
+dropouts, with 30 mismatch samples where the row asks for them. For the
+mismatch rows the model column gives its trip with the 3 sigma that it
+predicts from the terms' spreads.
 
-| Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
-|---|---|---|---|---|---|---|
-| trip_tt: trip current at tt | 3.25 to 6.75 mA | 4.81 mA | (tt only) | 4.84 mA | (tt only) | met |
-| trip: trip current, every corner and dropout | 3.25 to 6.75 mA | 4.81 mA | 4.13 (ss_hot) to 5.62 mA (ff_cold) | 4.84 mA | 4.15 (ss_hot) to 5.64 mA (ff_cold) | met |
-| trip_mismatch: mean and 3 sigma of 30 samples | 3.25 to 6.75 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA (ff_cold) | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | met |
-| release: release below the trip | 3 to 12 % | 9.2 % | 9.8 % (ss_hot, 0.6 V) | 10.2 % | 11.2 % (ss_hot, 0.6 V) | met |
-| release_falls (project): FLAG falls at the release, 0.2 ns step | at most 1 | 1 | 1 | 1 | 1 | met |
-| stability: V/I loop phase margin | at least 55 deg | 78 deg | 76 deg (ff_hot) | 79 deg | 76 deg (ff_hot) | met |
-| quiet: supply current, load at 95 % of the trip | at most 20 uA | 16.7 uA | (tt only) | 16.7 uA | (tt only) | met |
-| powerdown: current in power-down | at most 1 uA | 0.006 uA | 0.023 uA (ff_hot) | 0.006 uA | 0.024 uA (ff_hot) | met |
-| startup: I_REF settled to 1 % | at most 7 us | 2.9 us | 3.4 us (ss_hot) | 3.1 us | 3.6 us (ss_hot) | met |
-| wake_time: FLAG_VALID after PD release | at most 10 us | 8.84 us | 8.96 us (ff_hot) | 8.81 us | 9.00 us (ss_hot) | met |
-| wake_correct: wrong FLAG samples while valid (load 0.5, 0.96, 1.5 of trip) | 0 | 0 | 0 | 0 | 0 | met |
-| short: FLAG after a 1 ohm short, from no load and 2.5 mA | at most 1 us | 0.18 us | 0.21 us (ss_cold, no load) | 0.22 us | 0.22 us (ss_cold, no load) | met |
-| short_host (project): the same with 25 uA of host drive | at most 1 us | 0.21 us | 0.77 us (ss_cold, no load) | 0.34 us | 0.80 us (ss_cold, no load) | met |
-| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | | | 3.74 (ff_rc_high_hot) to 6.52 mA (ss_rc_low_cold) | met |
-| core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | | | 5070 to 5075 | 5070 to 5086 (ss_hot) | met |
-| model_agreement: model against transistors | at most 3 % | | | 0.07 % | 0.11 % (ff_hot, 0.2 V) | met |
-| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
-| trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | missed, stretch |
-| ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN, worst of four phases | at most 4 % | 0.42 % | 0.49 % (ss_cold) | 0.41 % | 0.44 % (ss_cold) | met, stretch |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Model, tt | Model, worst | Status |
+|---|---|---|---|---|---|---|---|---|
+| trip_tt: trip current at tt | 3.25 to 6.75 mA | 4.81 mA | (tt only) | 4.84 mA | (tt only) | 4.83 mA | (tt only) | met |
+| trip: trip current, every corner and dropout | 3.25 to 6.75 mA | 4.81 mA | 4.13 (ss_hot) to 5.62 mA (ff_cold) | 4.84 mA | 4.15 (ss_hot) to 5.64 mA (ff_cold) | 4.83 mA | 4.15 (ss_hot) to 5.63 mA (ff_cold) | met |
+| trip_mismatch: mean and 3 sigma of 30 samples | 3.25 to 6.75 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA (ff_cold) | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | 4.46 to 5.21 mA | 3.87 (ss_hot) to 6.15 mA (ff_cold) | met |
+| release: release below the trip | 3 to 12 % | 9.2 % | 9.8 % (ss_hot, 0.6 V) | 10.2 % | 11.2 % (ss_hot, 0.6 V) | | | met |
+| release_falls (project): FLAG falls at the release, 0.2 ns step | at most 1 | 1 | 1 | 1 | 1 | | | met |
+| stability: V/I loop phase margin | at least 55 deg | 78 deg | 76 deg (ff_hot) | 79 deg | 76 deg (ff_hot) | | | met |
+| quiet: supply current, load at 95 % of the trip | at most 20 uA | 16.7 uA | (tt only) | 16.7 uA | (tt only) | | | met |
+| powerdown: current in power-down | at most 1 uA | 0.006 uA | 0.023 uA (ff_hot) | 0.006 uA | 0.024 uA (ff_hot) | | | met |
+| startup: I_REF settled to 1 % | at most 7 us | 2.9 us | 3.4 us (ss_hot) | 3.1 us | 3.6 us (ss_hot) | | | met |
+| wake_time: FLAG_VALID after PD release | at most 10 us | 8.84 us | 8.96 us (ff_hot) | 8.81 us | 9.00 us (ss_hot) | | | met |
+| wake_correct: wrong FLAG samples while valid (load 0.5, 0.96, 1.5 of trip) | 0 | 0 | 0 | 0 | 0 | | | met |
+| short: FLAG after a 1 ohm short, from no load and 2.5 mA | at most 1 us | 0.18 us | 0.21 us (ss_cold, no load) | 0.22 us | 0.22 us (ss_cold, no load) | | | met |
+| short_host (project): the same with 25 uA of host drive | at most 1 us | 0.21 us | 0.77 us (ss_cold, no load) | 0.34 us | 0.80 us (ss_cold, no load) | | | met |
+| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | | | 3.74 (ff_rc_high_hot) to 6.52 mA (ss_rc_low_cold) | | | met |
+| core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | | | 5070 to 5075 | 5070 to 5086 (ss_hot) | | | met |
+| model_agreement: model against the extracted core | at most 3 % | | | | | 0.07 % | 0.11 % (ff_hot) | met |
+| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
+| trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | 4.46 to 5.21 mA | 3.87 (ss_hot) to 6.15 mA (ff_cold) | missed, stretch |
+| ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN, worst of four phases | at most 4 % | 0.42 % | 0.49 % (ss_cold) | 0.41 % | 0.44 % (ss_cold) | | | met, stretch |
 
-The trip_mismatch_crossing figures come from `signoff run
-signoff/nowel_crossing.toml` on commit `75336a9`; the CI run of `9ed244a` ran
-that row at its first corner only, a fault in the configuration that
-`75336a9` mends. The core_ratio figures come from the same CI run as the
-extracted column. Where a row has two dropouts, the tt columns give the worse
+The trip_mismatch_crossing and core_ratio figures come from the same CI run as
+the extracted column. Where a row has two dropouts, the tt columns give the worse
 of the two; for the mismatch rows they give mean - 3 sigma to mean + 3 sigma.
 
 The same CI run gives the ladder voltage against VREF (loop bench) as -0.02
@@ -258,11 +258,15 @@ specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 Kind `models` does not check which blocks were simulated extracted, so
 `tools/check_extracted.py` reads every bench run after the sign-off and fails
-if one took `nowel_core` from its schematic. The sign-off table marks every
+if one that simulates cells took `nowel_core` from its schematic (the
+sequencer's benches run in Icarus and OpenROAD and simulate no cells). The sign-off table marks every
 row "met on the schematic" while any block is schematic; that is listed in
-`signoff/pending`. A whole `.ci/run` of commit `9ed244a` on a clean clone,
-with an empty HOME and `shared/` beside it, took 9 min 42 s on 8 cores, of
-which `make test` took 579 s.
+`signoff/pending`. A whole `.ci/run` of commit `0131d53` on a clean clone,
+with an empty HOME and `shared/` beside it, took 16 min on 8 cores, with the
+model, the sequencer's flow and four planted faults in the run. Every
+configuration gave SIGNOFF PASS there, but the extracted-core check then
+counted the three sequencer runs, which simulate no cells, as schematic runs
+and failed `make test`. The check now counts such runs apart.
 
 ## Files
 
