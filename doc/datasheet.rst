@@ -206,7 +206,8 @@ names the run that made it.
    * - CI 9ed244a
      - ``make test`` on a clean clone of commit 9ed244a: ``signoff run`` of
        every configuration, 397 bench runs of ``signoff/nowel.toml`` with 30
-       mismatch samples where a row asks for them.
+       mismatch samples where a row asks for them. The CI run of commit
+       0131d53, with the same circuits, gave the same figures.
      - extracted
    * - schematic 75336a9
      - ``signoff sim signoff/nowel.toml BENCH --schematic`` on commit 75336a9.
