@@ -1013,11 +1013,27 @@ class Point:
     hold: dict
     ratio: dict
     slope: dict
-    v_ctrl: float
-    v_out: float
-    v_tail: float
-    v_gate: float
-    v_db13: float
+
+    # bias points of the mismatch copies
+    @property
+    def v_ctrl(self):
+        return self.slope["v_ctrl"]
+
+    @property
+    def v_out(self):
+        return self.slope["v_out"]
+
+    @property
+    def v_tail(self):
+        return self.hold["v_tail"]
+
+    @property
+    def v_gate(self):
+        return self.hold["v_gate"]
+
+    @property
+    def v_db13(self):
+        return self.hold["v_db13"]
 
 
 def dropout_point(run, ladder_ohm, vi, dropout):
@@ -1061,8 +1077,7 @@ def dropout_point(run, ladder_ohm, vi, dropout):
     trip = read_figures(run.simulate(f"trip_{t}",
                                      bench_deck(TRIP_BENCH, run.header, run.netlist, [f".include {TOP}"],
                                                 {"dropout": dropout})), ("trip_ma",))["trip_ma"] * 1e-3
-    return Point(terms, trip, hold, ratio, slope, slope["v_ctrl"], slope["v_out"], hold["v_tail"],
-                 hold["v_gate"], hold["v_db13"])
+    return Point(terms, trip, hold, ratio, slope)
 
 
 def noise_run(run, points):
