@@ -65,6 +65,14 @@ def test_slack_given_twice_fails():
 
 # Violation counting
 
+def test_corner_liberty_from_the_flow_config():
+    require("make")
+    assert seq_flow.config_value("SLOW_LIB_FILES").endswith("sky130_fd_sc_hd__ss_100C_1v60.lib")
+    assert seq_flow.config_value("FAST_LIB_FILES").endswith("sky130_fd_sc_hd__ff_n40C_1v95.lib")
+    with pytest.raises(seq_flow.FlowError, match="NO_SUCH_VARIABLE"):
+        seq_flow.config_value("NO_SUCH_VARIABLE")
+
+
 def test_flow_keeps_a_folder_that_is_not_its_own(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
     (tmp_path / "gds").mkdir()

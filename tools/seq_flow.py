@@ -98,6 +98,19 @@ def run(command, log, **options):
         raise FlowError(f"{command[0]} failed ({result.returncode}), see {log}:\n{tail}")
 
 
+def config_value(name):
+    """A variable of the flow's config.mk as make expands it."""
+    result = subprocess.run(["make", "-s", "-f", str(FLOW / "config.mk"), "--eval", "print-%: ; @echo $($*)",
+                             f"print-{name}"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    value = result.stdout.strip()
+    if result.returncode != 0 or not value:
+        raise FlowError(f"config.mk gives no {name}: {value or result.returncode}")
+    for path in value.split():
+        if not Path(path).is_file():
+            raise FlowError(f"config.mk names {path} in {name}, which does not exist")
+    return value
+
+
 def flow(folder):
     """Run the flow in folder, which holds its scratch files, results, logs and reports."""
     flow_home = os.environ.get("FLOW_HOME")
@@ -120,10 +133,9 @@ def flow(folder):
         if not path.is_file():
             raise FlowError(f"the flow left no {path}")
 
-    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    # The slack is read on the Liberty files that the flow itself repaired against
     environment = {**os.environ, **{name: str(path) for name, path in files.items()},
-                   "SLOW_LIB_FILES": str(library / "sky130_fd_sc_hd__ss_100C_1v60.lib"),
-                   "FAST_LIB_FILES": str(library / "sky130_fd_sc_hd__ff_n40C_1v95.lib")}
+                   **{name: config_value(name) for name in ("SLOW_LIB_FILES", "FAST_LIB_FILES")}}
     log = folder / "slack.log"
     run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "slack.tcl")], log,
         cwd=folder, env=environment)
