@@ -781,8 +781,8 @@ def mismatch_deck(header, netlist, ladder, parts, points):
 
     # mirror units at the held core's gate and finger drain
     first = points[DROPOUTS[0]]
-    lines += ["", f"Vmirror_gate mirror_gate 0 {first.v_gate:.6g}",
-              f"Vmirror_drain mirror_drain 0 {first.v_db13:.6g}"]
+    lines += ["", f"Vmirror_gate mirror_gate 0 {first.hold['v_gate']:.6g}",
+              f"Vmirror_drain mirror_drain 0 {first.hold['v_db13']:.6g}"]
     for k in range(MIRROR_COPIES):
         lines += [f"Vmu{k} mirror_drain mu{k} 0",
                   parts.mirror_unit.line(f"XMU{k}", (f"mu{k}", "mirror_gate", "0", "0"))]
@@ -792,9 +792,9 @@ def mismatch_deck(header, netlist, ladder, parts, points):
     side_current = parts.tail_units * BN_UNIT_UA / 2
     for dropout, point in points.items():
         t = tag(dropout)
-        lines += ["", f"Vctrl_{t} ctrl_{t} 0 {point.v_ctrl:.6g}",
-                  f"Vdrain_{t} drain_{t} 0 {point.v_out:.6g}",
-                  f"Vtail_{t} tail_{t} 0 {point.v_tail:.6g}"]
+        lines += ["", f"Vctrl_{t} ctrl_{t} 0 {point.slope['v_ctrl']:.6g}",
+                  f"Vdrain_{t} drain_{t} 0 {point.slope['v_out']:.6g}",
+                  f"Vtail_{t} tail_{t} 0 {point.hold['v_tail']:.6g}"]
         for k in range(SENSE_COPIES):
             lines += [f"Vsu_{t}_{k} su_{t}_{k} drain_{t} 0",
                       parts.sense.line(f"XSU_{t}_{k}", (f"su_{t}_{k}", f"ctrl_{t}", "pvin", "pvin"))]
@@ -1013,27 +1013,6 @@ class Point:
     hold: dict
     ratio: dict
     slope: dict
-
-    # bias points of the mismatch copies
-    @property
-    def v_ctrl(self):
-        return self.slope["v_ctrl"]
-
-    @property
-    def v_out(self):
-        return self.slope["v_out"]
-
-    @property
-    def v_tail(self):
-        return self.hold["v_tail"]
-
-    @property
-    def v_gate(self):
-        return self.hold["v_gate"]
-
-    @property
-    def v_db13(self):
-        return self.hold["v_db13"]
 
 
 def dropout_point(run, ladder_ohm, vi, dropout):

@@ -421,7 +421,8 @@ def test_ramp_source():
 
 def test_mismatch_deck_biases_the_copies():
     parts = model.core_parts(CELLS)
-    point = SimpleNamespace(v_ctrl=0.72, v_out=1.6, v_tail=0.78, v_gate=0.556, v_db13=0.195)
+    point = SimpleNamespace(slope={"v_ctrl": 0.72, "v_out": 1.6},
+                            hold={"v_tail": 0.78, "v_gate": 0.556, "v_db13": 0.195})
     text, reads = model.mismatch_deck(Path("header.spice"), CELLS, model.ladder_subckt(CELLS), parts,
                                       {0.2: point, 0.6: point})
     lines = text.splitlines()
