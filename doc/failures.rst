@@ -245,3 +245,25 @@ We made three attempts, each a copy of ``ae76762`` with one change, run with
    wider spread at ff_cold than the schematic.
 
 The row stays printed as missed, with the figures above.
+
+Model agreed by construction
+----------------------------
+
+The first cut of the trip-current model met its 3 % row at every corner, but
+its terms cancelled: the fold ratio was formed from the V/I current and R, the
+sense-to-pass ratio from the core's DC balance over M, and the lag was the
+core bench's trip less the other terms. What was left was the core bench's
+own trip rescaled by the V/I current, so doubling R or reversing the
+comparator offset did not move it. Each term now comes from a block run of its
+own that does not hold the decision loop on the ramp (Trip-current model,
+Where each parameter comes from), and tests replay stored logs with one input
+changed at a time. The model then agreed to 0.11 % or better.
+
+Extracted-core check failed on the sequencer's runs
+---------------------------------------------------
+
+The CI run of ``0131d53`` gave SIGNOFF PASS for every configuration, but
+``tools/check_extracted.py`` then failed ``make test``: it counted the
+sequencer's three command runs, whose cells file holds no subcircuit at all,
+as runs that took ``nowel_core`` from its schematic. The check now counts runs
+that simulate no cells apart, and still fails if no run holds cells.
