@@ -20,17 +20,27 @@ SEQ_TOP   := nowel_seq_cosim
 SEQ_RTL   := rtl/nowel_seq_cosim.sv rtl/nowel_seq.sv
 SEQ_VVP   := $(SEQ_BUILD)/nowel_seq.vvp
 
+# Python packages of requirements.txt, installed once for a fresh machine
+PYTHON_PACKAGES := $(BUILD)/python-packages.stamp
+
 # Drawn sensing core
 CORE_GDS := $(BUILD)/gds/nowel_core.gds
 LAYOUT   := $(wildcard layout/*.py)
 
-.PHONY: all seq seq-bench seq-reset seq-lint seq-flow gds trip mc test pytest signoff gmid delay crossings plots clean
+.PHONY: all python-packages seq seq-bench seq-reset seq-lint seq-flow gds trip mc test pytest signoff gmid delay crossings plots clean
 
 all: seq gds
 
+python-packages: $(PYTHON_PACKAGES)
+
+$(PYTHON_PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
+
 gds: $(CORE_GDS)
 
-$(CORE_GDS): $(LAYOUT)
+$(CORE_GDS): $(LAYOUT) | $(PYTHON_PACKAGES)
 	$(PYTHON) layout/nowel_core.py
 
 seq: $(SEQ_VVP)
@@ -56,7 +66,7 @@ seq-flow:
 trip: seq gds
 	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 0
 
-pytest:
+pytest: $(PYTHON_PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of each configuration, then the list of what is still open.
@@ -107,7 +117,7 @@ crossings:
 PLOTS := $(BUILD)/plots
 MC    ?= $(BUILD)/mc
 
-plots: seq gds
+plots: seq gds $(PYTHON_PACKAGES)
 	$(SIGNOFF) sim $(CONFIG) trip --samples 30 -j $(JOBS) --out $(PLOTS)/trip_corners \
 	  --corner $$(echo $(CORNERS) | tr ' ' ',')
 	$(SIGNOFF) sim $(CONFIG) trip --corner tt --at temp=-40,125 --samples 30 -j $(JOBS) --out $(PLOTS)/trip_temp
