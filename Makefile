@@ -71,7 +71,7 @@ pytest: $(PYTHON_PACKAGES)
 
 # Whole sign-off of each configuration, then the list of what is still open.
 # Fails on SIGNOFF FAIL or ERROR of any, or on a run that took nowel_core from its
-# schematic, which kind models does not check.
+# schematic, which kind models does not check. The summed run time is the CPU budget.
 signoff: seq gds
 	status=0; \
 	for config in $(CORE_CONFIG) $(CONFIG) $(CROSSING_CONFIG); do \
@@ -80,6 +80,7 @@ signoff: seq gds
 	for run in nowel nowel_crossing; do \
 	  $(PYTHON) tools/check_extracted.py $(BUILD)/signoff/$$run nowel_core || status=1; \
 	done; \
+	$(PYTHON) tools/run_time.py $(BUILD)/signoff/nowel_core $(BUILD)/signoff/nowel $(BUILD)/signoff/nowel_crossing || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
