@@ -196,6 +196,23 @@ def test_bench_catches(icarus, tmp_path, capsys, alteration):
     assert figure(capsys.readouterr().out, "failures") > 0
 
 
+def test_bench_without_clock_stops_fails(icarus, tmp_path, capsys, monkeypatch):
+    # Five bins count the stopped clock, so a run that never stops it has five failures
+    testbench = edited_copy(ROOT / "bench" / "seq" / "nowel_seq_tb.sv", tmp_path, "10: stop_clock();", "10: ;")
+    monkeypatch.setitem(seq_sim.TESTS, "bench", ("nowel_seq_tb", testbench))
+    assert seq_sim.main(["bench", "--out", str(tmp_path / "run")]) == 0
+    assert figure(capsys.readouterr().out, "failures") == 5
+
+
+def test_bench_catches_a_clear_that_waits_for_the_clock(icarus, tmp_path, capsys):
+    # Both flops clear on a clock edge only, so a pulse while the clock is stopped goes unseen
+    text = RTL.read_text().replace("always_ff @(posedge clk or negedge clear_n)", "always_ff @(posedge clk)")
+    path = tmp_path / "nowel_seq.sv"
+    path.write_text(text)
+    assert seq_sim.main(["bench", "--rtl", str(path), "--out", str(tmp_path / "run")]) == 0
+    assert figure(capsys.readouterr().out, "failures") > 0
+
+
 def test_reset_passes(icarus, tmp_path, capsys):
     assert seq_sim.main(["reset", "--out", str(tmp_path)]) == 0
     assert figure(capsys.readouterr().out, "unknown_outputs") == 0

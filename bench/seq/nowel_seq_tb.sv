@@ -19,7 +19,17 @@ module nowel_seq_tb;
 
     nowel_seq dut (.*);
 
-    always #(Period / 2) clk = ~clk;
+    // Clock
+    // The phase runs free, and clk follows it unless the clock is stopped, so clk stays at its
+    // level through a stop and every rising edge keeps to the phase's grid.
+    logic phase = 1'b0;
+    bit   clock_stopped = 1'b0;
+
+    always #(Period / 2) phase = ~phase;
+
+    always @(phase) begin
+        if (!clock_stopped) clk = phase;
+    end
 
     // Reference model
     // flag_valid is high once 18 rising edges have passed since the last release of the clear:
@@ -43,16 +53,21 @@ module nowel_seq_tb;
     int checks = 0;
     int mismatches = 0;
 
-    always @(posedge clk or pd or rst_n) begin
-        #CheckDelay;
+    task automatic compare();
         checks++;
         if (flag_valid !== expected) begin
             mismatches++;
             if (mismatches <= ReportLimit) begin
-                $display("mismatch at %0t ps: pd %b rst_n %b edges %0d, flag_valid %b, expected %b",
-                         $time, pd, rst_n, edges, flag_valid, expected);
+                $display("mismatch at %0t ps: pd %b rst_n %b edges %0d clock %s, flag_valid %b, expected %b",
+                         $time, pd, rst_n, edges, clock_stopped ? "stopped" : "running", flag_valid,
+                         expected);
             end
         end
+    endtask
+
+    always @(posedge clk or pd or rst_n) begin
+        #CheckDelay;
+        compare();
     end
 
     // Coverage
@@ -77,6 +92,21 @@ module nowel_seq_tb;
     always @(posedge clk) begin
         if (expected) valid_edges++;
         else valid_edges = 0;
+    end
+
+    // Coverage of the stopped clock
+    int stops_while_counting = 0;
+    int stops_while_valid = 0;
+    int releases_while_stopped = 0;
+    int clears_while_stopped_valid = 0;
+    int long_stops_blanked = 0;
+
+    always @(negedge clear) begin
+        if (clock_stopped) releases_while_stopped++;
+    end
+
+    always @(posedge clear) begin
+        if (clock_stopped && edges >= ValidEdges) clears_while_stopped_valid++;
     end
 
     // Random stimulus
@@ -154,10 +184,35 @@ module nowel_seq_tb;
         wait_until(pick_time(cycles, 1'b0));
     endtask
 
+    // Clock stopped for up to 40 clocks, alone or with a release or a pulse during the stop.
+    // flag_valid must hold its level without a clock, and it is compared before the restart.
+    task automatic stop_clock();
+        longint stopped_at;
+        #(pick_time(4, 1'b0) - $time);
+        clock_stopped = 1'b1;
+        stopped_at = $time;
+        if (!clear && !expected) stops_while_counting++;
+        if (expected) stops_while_valid++;
+
+        case (uniform(0, 3))
+            0: release_clear(uniform(0, 1));
+            1: pulse(1'b1, uniform(0, 1));
+            2: pulse(1'b0, uniform(0, 1));
+            default: ;
+        endcase
+        #(pick_time(uniform(0, 1) ? uniform(ValidEdges, 40) : uniform(1, 40), 1'b0) - $time);
+
+        if (!clear && !expected && $time - stopped_at >= ValidEdges * Period) long_stops_blanked++;
+        compare();
+        clock_stopped = 1'b0;
+    endtask
+
+    int uncovered;
+
     initial begin
         #(Period * 2);
         for (int step = 0; step < Steps; step++) begin
-            case (uniform(0, 9))
+            case (uniform(0, 10))
                 0, 1, 2: begin
                     release_clear(uniform(0, 1));
                     hold(uniform(0, 3) == 0 ? uniform(20, 60) : uniform(1, 20));
@@ -172,6 +227,7 @@ module nowel_seq_tb;
                     wait_until(pick_time(20, uniform(0, 1)));
                     rst_n = 1'b0;
                 end
+                10: stop_clock();
                 default: begin
                     wait_until(pick_time(10, uniform(0, 1)));
                     pd = 1'b1;
@@ -190,9 +246,16 @@ module nowel_seq_tb;
                  valid_rises, clears_while_counting, clears_while_valid);
         $display("coverage: long valid runs %0d, short pulses %0d, changes near an edge %0d",
                  long_valid_runs, short_pulses, near_edge_changes);
-        $display("nowel_seq_tb summary: checks %0d mismatches %0d uncovered %0d", checks, mismatches,
-                 (valid_rises == 0) + (clears_while_counting == 0) + (clears_while_valid == 0)
-                 + (long_valid_runs == 0) + (short_pulses == 0) + (near_edge_changes == 0));
+        $display("coverage: clock stops while counting %0d, while valid %0d, releases while stopped %0d",
+                 stops_while_counting, stops_while_valid, releases_while_stopped);
+        $display("coverage: clears of a valid flag while stopped %0d, stops of 18 clocks or more after a release %0d",
+                 clears_while_stopped_valid, long_stops_blanked);
+        // Summed into an int, since a sum of one-bit compares is one bit wide in $display
+        uncovered = (valid_rises == 0) + (clears_while_counting == 0) + (clears_while_valid == 0)
+                    + (long_valid_runs == 0) + (short_pulses == 0) + (near_edge_changes == 0)
+                    + (stops_while_counting == 0) + (stops_while_valid == 0) + (releases_while_stopped == 0)
+                    + (clears_while_stopped_valid == 0) + (long_stops_blanked == 0);
+        $display("nowel_seq_tb summary: checks %0d mismatches %0d uncovered %0d", checks, mismatches, uncovered);
         $finish;
     end
 
