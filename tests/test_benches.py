@@ -25,7 +25,10 @@ BENCH_PARAMETERS = {"vdd": 1.8, "dropout": 0.2, "iload_ma": 0.0, "load_ratio": 1
 # Stand-in macro of tests/cases/nowel_stub.spice
 STUB = {"trip_ma": 4.0, "release_pct": 10.0, "delay_us": 0.001, "flag": 1,
         "idd_ua": 12.0, "idd_ua_per_ma": 0.0, "ipd_ua": 0.3, "stall_us": 1000.0,
-        "switch_ua": 0.0, "chatter": 0, "supply_per_v": 0.0, "trip_us": 5.5}
+        "switch_ua": 0.0, "chatter": 0, "supply_per_v": 0.0, "trip_us": 5.5, "bias_tau_us": 0.5}
+
+# Bias nets of the stand-in in power-down, and the names under which the benches print them
+STUB_POWERDOWN_V = {"gate_v": 0.011, "ncas_v": 0.022, "pcas_v": -0.033, "ota_v": 0.044, "fold_v": -0.055}
 
 
 class Run(NamedTuple):
@@ -66,13 +69,27 @@ def sequencer(tmp_path_factory):
     return root
 
 
-def wake_time_us(trip_ma, delay_us):
+def wake_time_us(trip_ma, delay_us, after_flag_us=3.6):
     # The wake bench ramps the load at 1 mA/us from 2.5 mA at 10.5 us and releases PD 3.6 us
-    # after FLAG rises. FLAG_VALID then rises 17 clock periods (8.5 us) after the first rising
-    # clock edge that follows the release, with edges at 0.25 us + k * 0.5 us.
-    release = 10.5 + (trip_ma - 2.5) + delay_us + 3.6
+    # after FLAG rises (116.6 us for the long hold). FLAG_VALID then rises 17 clock periods
+    # (8.5 us) after the first rising clock edge that follows the release, with edges at
+    # 0.25 us + k * 0.5 us.
+    release = 10.5 + (trip_ma - 2.5) + delay_us + after_flag_us
     edge = 0.25 + 0.5 * math.ceil((release - 0.25) / 0.5)
     return edge - release + 8.5
+
+
+def measured(log, name):
+    """A meas result from the log, printed as 'name   =  value'."""
+    values = re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)
+    assert len(values) == 1, name
+    return float(values[0])
+
+
+def assert_powerdown_nodes(log, pvin, sns):
+    for name, value in STUB_POWERDOWN_V.items():
+        assert measured(log, name) == pytest.approx(value if value > 0 else pvin + value, abs=1e-4), name
+    assert measured(log, "sns_v") == pytest.approx(sns, abs=1e-3)
 
 
 def near(figures, name, expected, tolerance):
@@ -214,12 +231,36 @@ def test_flag_never_rising_gives_no_figure(tmp_path, deck, bench, names):
         assert name not in figures
 
 
-@pytest.mark.parametrize("deck", ["trip.sp", "short.sp", "quiet.sp", "powerdown.sp", "release.sp", "ripple.sp"])
+@pytest.mark.parametrize("deck", ["trip.sp", "short.sp", "quiet.sp", "powerdown.sp", "release.sp", "ripple.sp",
+                                  "startup.sp"])
 def test_missing_macro_fails(tmp_path, deck):
     run = simulate(tmp_path, deck, macro="nowel_empty.spice")
 
     assert "unknown subckt" in run.log
     assert run.figures == {}
+
+
+# Start-up after a long power-down
+
+@pytest.fixture(scope="module")
+def startup_runs(tmp_path_factory):
+    return {tau: simulate(tmp_path_factory.mktemp("startup"), "startup.sp", bias_tau_us=tau)
+            for tau in (0.25, 0.5)}
+
+
+def test_startup_settling_follows_the_bias(startup_runs):
+    # Every stand-in bias net settles with the same time constant, so twice the time constant
+    # gives twice the settling time, less the 1 ns that PD takes to cross half PV_IN
+    short, long = (startup_runs[tau].figures["settle_us"] for tau in (0.25, 0.5))
+
+    assert 1.0 < short < 3.0
+    assert long == pytest.approx(2 * short - 0.001, rel=2e-3)
+    assert startup_runs[0.25].figures["iref_ua"] == pytest.approx(startup_runs[0.5].figures["iref_ua"], rel=1e-4)
+
+
+def test_startup_nodes_at_the_release(startup_runs):
+    # The start-up bench holds 0.4 V of dropout, so SNS sits at OUT, 1.4 V
+    assert_powerdown_nodes(startup_runs[0.5].log, 1.8, 1.4)
 
 
 # Wake from power-down
@@ -231,6 +272,45 @@ def test_wake_time(tmp_path, sequencer, trip_ma, load_ratio):
 
     assert figures["valid_us"] == pytest.approx(wake_time_us(trip_ma, STUB["delay_us"]), abs=0.02)
     assert figures["wrong_flags"] == 0
+
+
+@pytest.fixture(scope="module")
+def wake_long(tmp_path_factory, sequencer):
+    return simulate(tmp_path_factory.mktemp("wake_long"), "wake.sp", bench={"load_ratio": 0.96},
+                    root=sequencer)
+
+
+def test_wake_long_hold_times_both_wakes(wake_long):
+    figures = wake_long.figures
+
+    assert figures["hold_us"] == 100
+    assert figures["short_valid_us"] == pytest.approx(wake_time_us(4.0, STUB["delay_us"]), abs=0.02)
+    assert figures["long_valid_us"] == pytest.approx(wake_time_us(4.0, STUB["delay_us"], 116.6), abs=0.02)
+    assert figures["valid_us"] == max(figures["short_valid_us"], figures["long_valid_us"])
+    assert figures["wrong_flags"] == 0
+
+
+def test_wake_long_hold_nodes_at_the_release(wake_long):
+    # OUT, and with it SNS, sits 0.2 V below PV_IN
+    assert_powerdown_nodes(wake_long.log, 1.8, 1.6)
+
+
+def test_wake_short_hold_at_the_other_loads(tmp_path, sequencer):
+    figures = simulate(tmp_path, "wake.sp", bench={"load_ratio": 0.5}, root=sequencer).figures
+
+    assert figures["hold_us"] == 0
+    assert "long_valid_us" not in figures
+
+
+def test_wake_long_hold_counts_both_wakes(tmp_path, sequencer):
+    # The inverted flag is high whenever FLAG_VALID is. FLAG trips at the ramp's start, 10.5 us,
+    # so the first window runs from the first FLAG_VALID rise to the second PD rise 13 us after
+    # the first release, and the second from the last FLAG_VALID rise to the end at 143 us.
+    figures = simulate(tmp_path, "wake.sp", bench={"load_ratio": 0.96}, root=sequencer, flag=-1).figures
+    first = 13 - figures["short_valid_us"]
+    second = 143 - (10.5 + STUB["delay_us"] + 116.6) - figures["long_valid_us"]
+
+    assert figures["wrong_flags"] == pytest.approx((first + second) / 0.005, abs=5)
 
 
 def test_wake_late_flag_counted(tmp_path, sequencer):
