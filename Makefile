@@ -113,7 +113,8 @@ crossings:
 	$(SIGNOFF) run bench/crossings/nowel_crossings.toml -j $(JOBS) --out $(BUILD)/crossings
 
 # Datasheet plots in doc/, from their own runs on the extracted core, outside CI.
-# The histogram reads a finished make mc from MC.
+# The histogram reads a finished make mc from MC. The ramp-rate run feeds a table of
+# the datasheet, read from its spec/values.csv.
 PLOTS := $(BUILD)/plots
 MC    ?= $(BUILD)/mc
 
@@ -123,6 +124,8 @@ plots: seq gds $(PYTHON_PACKAGES)
 	$(SIGNOFF) sim $(CONFIG) trip --corner tt --at temp=-40,125 --samples 30 -j $(JOBS) --out $(PLOTS)/trip_temp
 	$(SIGNOFF) sim $(CONFIG) trip_wave --corner tt,ss_hot,ff_cold --at dropout=0.6 -j $(JOBS) --out $(PLOTS)/trip_wave
 	$(SIGNOFF) sim $(CONFIG) wake_wave --corner tt --at dropout=0.2 -j $(JOBS) --out $(PLOTS)/wake_wave
+	$(SIGNOFF) sim $(CONFIG) trip_ramp --corner tt,ss_hot,ff_cold --at dropout=0.2 \
+	  --at ramp_ma_us=0.1,0.2,0.5,1,2,5,10 -j $(JOBS) --out $(PLOTS)/trip_ramp
 	$(PYTHON) tools/datasheet_plots.py --corners $(PLOTS)/trip_corners --temperatures $(PLOTS)/trip_temp \
 	  --hysteresis $(PLOTS)/trip_wave --wake $(PLOTS)/wake_wave --mismatch $(MC) --out doc
 
