@@ -20,7 +20,7 @@ def simulator():
 
 
 # Parameters of the bench header, as signoff sets them
-BENCH_PARAMETERS = {"vdd": 1.8, "dropout": 0.2, "iload_ma": 0.0, "load_ratio": 1.5}
+BENCH_PARAMETERS = {"vdd": 1.8, "dropout": 0.2, "iload_ma": 0.0, "load_ratio": 1.5, "ramp_ma_us": 1.0}
 
 # Stand-in macro of tests/cases/nowel_stub.spice
 STUB = {"trip_ma": 4.0, "release_pct": 10.0, "delay_us": 0.001, "flag": 1,
@@ -52,6 +52,7 @@ def simulate(folder, deck, macro="nowel_stub.spice", cell="nowel", bench=None, r
     parameters.update({f"stub_{name}": value for name, value in {**STUB, **stub}.items()})
     header = (CASES / "gmid_header_tt.spice").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     header += "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    (folder / "bench" / deck).parent.mkdir(parents=True, exist_ok=True)
     (folder / "bench" / deck).write_text(header + (BENCH / deck).read_text())
 
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder / "bench",
@@ -132,6 +133,27 @@ def test_release_flag_never_rising_gives_no_figure(tmp_path):
     figures = simulate(tmp_path, "release.sp", flag=0).figures
 
     assert "falls" not in figures
+
+
+# Trip against the ramp rate
+
+def test_trip_ramp_adds_the_lag(tmp_path):
+    # 100 ns more lag in FLAG moves the trip by 1 mA at 10 mA/us and by 0.01 mA at 0.1 mA/us.
+    # The stand-in's pass current trails the load through the host loop, which adds the same
+    # to both delays.
+    trips = {}
+    for ramp_ma_us in (0.1, 10.0):
+        for delay_us in (0.05, 0.15):
+            folder = tmp_path / f"{ramp_ma_us}_{delay_us}"
+            folder.mkdir()
+            figures = simulate(folder, "plots/trip_ramp.sp", bench={"ramp_ma_us": ramp_ma_us},
+                               delay_us=delay_us).figures
+            assert figures["ramp_ma_us"] == pytest.approx(ramp_ma_us, rel=1e-6)
+            trips[ramp_ma_us, delay_us] = figures["trip_ma"]
+
+    assert trips[10.0, 0.15] - trips[10.0, 0.05] == pytest.approx(1.0, abs=0.02)
+    assert trips[0.1, 0.15] - trips[0.1, 0.05] == pytest.approx(0.01, abs=0.002)
+    assert trips[0.1, 0.05] == pytest.approx(4.005, abs=0.005)
 
 
 # Core current ratio

@@ -20,10 +20,11 @@ save v(pvin) v(flag) i(vload)
 
 * The maximum step moves the load by 5 uA, 0.1 % of the trip, at every rate
 let t_end = @iload[pwl][4]
-let ramp_ma_us = 4.5e-6 / (t_end - 1u)
-let t_max = 5e-9 / ramp_ma_us
+let rate = 4.5e-6 / (t_end - 1u)
+let t_max = 5e-9 / rate
 tran $&t_max $&t_end 0 $&t_max
 rusage time tranpoints
+let ramp_ma_us = rate
 let half = v(pvin)[0] / 2
 meas tran t_trip when v(flag)=$&half rise=1 from=1u
 meas tran i_trip find i(vload) at=t_trip
