@@ -80,7 +80,9 @@ Pins
      - Power-down, active high.
    * - FLAG_VALID
      - input
-     - From the sequencer. FLAG is held low while it is low.
+     - From the sequencer. FLAG is held low while it is low. The
+       sequencer's clock must run, because without it FLAG_VALID never
+       rises after PD is released, and FLAG stays masked.
    * - FLAG
      - output
      - Overload, active high. It is FLAG_RAW and FLAG_VALID.
@@ -94,7 +96,10 @@ Pins
      - Use
    * - clk
      - input
-     - 2 MHz clock.
+     - 2 MHz clock. The integrator must keep it running while the detector
+       is in use. flag_valid counts clock edges only, so with the clock
+       stopped it stays low after pd falls and an overload is never
+       flagged.
    * - rst_n
      - input
      - Chip power-on reset, asynchronous, active low.
@@ -554,6 +559,118 @@ below 0.4 % of the trip. The kit's poly resistors make thermal noise in these
 models (a res_high_po segment reads 1.00 times a plain resistor of the same
 value).
 
+Trip against the load's ramp rate
+---------------------------------
+
+The trip is measured on a load ramp of 1 mA/us. A faster ramp carries the
+load further past the threshold during the detector's lag (the sense node's
+time constant and the comparator's delay, about 50 to 60 ns at 0.2 V), so
+the trip rises with the ramp rate. The table gives the trip at 0.2 V dropout on the
+extracted core, from ``signoff sim signoff/nowel.toml trip_ramp --corner
+tt,ss_hot,ff_cold --at dropout=0.2 --at ramp_ma_us=0.1,0.2,0.5,1,2,5,10 -j 2``
+on commit 348f156 (the ``trip_ramp`` run of ``make plots``). The load ramps
+from 2.5 mA, and the bench's time step moves the load by 5 uA at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp (mA/us)
+     - 0.1
+     - 0.2
+     - 0.5
+     - 1
+     - 2
+     - 5
+     - 10
+   * - tt (mA)
+     - 4.78
+     - 4.79
+     - 4.81
+     - 4.84
+     - 4.90
+     - 5.07
+     - 5.33
+   * - ss_hot (mA)
+     - 4.09
+     - 4.10
+     - 4.12
+     - 4.15
+     - 4.22
+     - 4.40
+     - 4.69
+   * - ff_cold (mA)
+     - 5.59
+     - 5.59
+     - 5.61
+     - 5.64
+     - 5.69
+     - 5.85
+     - 6.11
+
+From 0.1 to 10 mA/us the trip rises by 0.55 mA at tt, 0.60 mA at ss_hot and
+0.52 mA at ff_cold, which is 53 to 60 ns of lag times the ramp. Every
+figure stays inside 3.25 to 6.75 mA. The mismatch spread adds to these
+figures. At ff_cold the mean + 3 sigma of 6.13 mA at 1 mA/us would move to
+about 6.6 mA at 10 mA/us, which has not been simulated with mismatch.
+
+PVIN metal of the pass array
+----------------------------
+
+The threshold rests on the sense unit and the 992 outer pass units seeing
+the same source voltage. Metal between the sense unit's source and the pass
+units' sources gives the sense unit more drive than the pass units at the
+same gate voltage, so it trips early. The ``pvin_drop`` bench puts a
+resistance r_pvin in series with the pass array's source (its PVIN port in
+the top level) and compares the trip with the same run without it. The
+figures come from ``signoff sim signoff/nowel.toml pvin_drop --corner
+tt,ff_cold --at dropout=0.2,0.6 --at r_pvin=0.01,0.1,1 -j 2`` on commit
+9c7034f, extracted core, in % of the trip without the resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, dropout
+     - 0.01 ohm
+     - 0.1 ohm
+     - 1 ohm
+     - Per ohm
+     - Per mV of drop at 5 mA
+   * - tt, 0.2 V
+     - 0.00
+     - -0.62
+     - -6.20
+     - -6.2 %
+     - -1.24 %
+   * - tt, 0.6 V
+     - -0.10
+     - -0.72
+     - -6.24
+     - -6.2 %
+     - -1.25 %
+   * - ff_cold, 0.2 V
+     - -0.09
+     - -0.96
+     - -8.34
+     - -8.3 %
+     - -1.67 %
+   * - ff_cold, 0.6 V
+     - -0.09
+     - -0.98
+     - -8.43
+     - -8.4 %
+     - -1.69 %
+
+The sensitivities are taken from the 1 ohm runs, since the trip bench
+resolves the trip to 5 uA (0.1 %), which is the whole shift at 0.01 ohm.
+The shift is close to linear in the drop, about -1.25 %/mV at tt and
+-1.7 %/mV at ff_cold. To keep it within 0.5 %, the drop between the sense
+unit's source and the mean source of the pass units must stay below about
+0.3 mV at 5 mA, or 0.06 ohm. The array is not drawn yet, so the limits of
+the table above do not include this term. The drawn array must tie the
+sense unit's source among the pass units (a Kelvin connection), never at the
+port, and ``signoff/pending`` carries the row until its extraction shows the
+shift within 0.5 % at tt and ff_cold.
+
 Host conditions
 ---------------
 
@@ -594,6 +711,23 @@ ss_hot and 0.2 V dropout held FLAG until the load was removed.
 
 A short to ground is seen through the pass current, so its delay from no
 load depends on how fast the host pulls CTRL down (see Host conditions).
+
+The sequencer needs its clock. FLAG_VALID rises only on the 16th clock edge
+after the synchronised release of PD, so a chip that stops the clock while
+the detector is awake, or never starts it, leaves FLAG masked and an
+overload is never flagged. Running the clock is the integrator's
+obligation. A stopped clock does no other harm: PD and RST_N still clear
+FLAG_VALID at once, and the count resumes where it stopped.
+
+The operating range ends at 0.2 V of dropout. With the host regulator in
+dropout the pass and sense units run in deep triode, far from the bias
+point at which the threshold is set, and the trip moves up. With OUT 10 mV below PVIN
+the trip at tt was 5.68 mA, 17 % above the 4.84 mA at 0.2 V, and the
+release fell to 2.7 % below the trip (``signoff sim signoff/nowel.toml trip
+--corner tt --at dropout=0.01 --samples 0 -j 2`` on commit 348f156,
+extracted core). The bench's host then held OUT 6 to 14 mV below PVIN over
+the ramp, 14 mV at the trip, with CTRL at 0.43 V. Such figures are outside
+the operating range and are not guaranteed.
 
 The trip spreads further at the crossings of the specification's ranges that
 the five corners do not cover, for example 6.01 mA with slow transistors and

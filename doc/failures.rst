@@ -267,3 +267,28 @@ The CI run of ``0131d53`` gave SIGNOFF PASS for every configuration, but
 sequencer's three command runs, whose cells file holds no subcircuit at all,
 as runs that took ``nowel_core`` from its schematic. The check now counts runs
 that simulate no cells apart, and still fails if no run holds cells.
+
+Start-up figure moved with a coarse step through the hold
+---------------------------------------------------------
+
+The start-up and wake benches now hold PD for 100 us before the measured
+release. A 5 ns maximum step over the whole start-up run took 22,400 time
+points and 27 s. With a 1 us maximum step and nothing else, the run took
+197 points, but the settling time came out at 3.11 us at tt and 3.72 us at
+ss_hot against 3.08 and 3.56 us with the fine step, because the step grew
+again during the settling and the 1 % crossing was read between points far
+apart. A pulse of zero width, tried first as a grid of breakpoints, set no
+breakpoints at all. The benches now keep the coarse maximum step and add a
+pulse whose corners fall every 20 ns from shortly before the release. After
+each breakpoint ngspice cuts the step to a tenth of the gap, which holds it
+near 5 ns there, and the settling time came within 0.3 ns of the fine run.
+
+Testbench coverage count wrapped
+--------------------------------
+
+The sequencer's testbench printed its uncovered bins as a sum of one-bit
+compares inside ``$display``. The sum is one bit wide there, so it gave the
+parity of the count: two bins missed would have read 0. Adding the
+stopped-clock bins showed it, when a run without clock stops reported one
+uncovered bin instead of five. The count is now summed into an int first,
+and a test runs the bench without clock stops and expects five failures.

@@ -60,7 +60,7 @@ cross to the input pair side by side. The plot is made by
 | VREF | input | 0.5 V from the chip reference, no DC load |
 | IBIAS | input | 1 uA master bias, sunk |
 | PD | input | power-down, active high |
-| FLAG_VALID | input | from the sequencer (`rtl/nowel_seq.sv`), 16 clocks of 2 MHz after the synchronised release of PD |
+| FLAG_VALID | input | from the sequencer (`rtl/nowel_seq.sv`), 16 clocks of 2 MHz after the synchronised release of PD. The sequencer's clock must run: without it FLAG_VALID never rises and FLAG stays masked |
 | FLAG | output | overload: FLAG_RAW and FLAG_VALID |
 
 The figures below hold for this host. The benches model it in `bench/env.inc`.
@@ -151,6 +151,18 @@ which CI prints after every run.
   detector wakes up judging the load against the trip point.
 - The short to ground is seen through the pass current, so its delay from no
   load depends on how fast the host pulls CTRL down (host conditions above).
+- The integrator must keep the sequencer's 2 MHz clock running while the
+  detector is in use. FLAG_VALID rises only on clock edges, so with the clock
+  stopped it stays low after PD is released, FLAG stays masked and an
+  overload is never flagged. PD and RST_N still clear FLAG_VALID without a
+  clock. The sequencer's testbench stops the clock before and after
+  FLAG_VALID rises and checks this.
+- The trip rests on the sense unit and the pass units seeing the same PVIN.
+  Metal between their sources moves it by about -1.25 %/mV of drop at tt and
+  -1.7 %/mV at ff_cold (the `pvin_drop` bench, see the datasheet), so the
+  drawn pass array must tie the sense unit's source among the pass units.
+- Outside the dropout range the trip moves. With OUT 10 mV below PVIN it was
+  5.68 mA at tt, 17 % above the figure at 0.2 V.
 
 ## Wake-up sequencer
 
