@@ -47,6 +47,8 @@ Rpd pd_src pd 1k
 * step after each to a tenth of the gap, which keeps it near 5 ns from the ramp
 * to the entry into the long hold (10 to 34 us) and from 1 us before its
 * earliest release to the end.
+* Against a 5 ns maximum step over the whole run, the wake times at tt moved
+* by 0.3 ns and the trip by 0.1 uA, at less than half the run time.
 Vgrid_wake grid_wake 0 PULSE(0 1 10u 20n 20n 20n 60n 400)
 Rgrid_wake grid_wake 0 1k
 Vgrid_long grid_long 0 PULSE(0 1 {max(34, 26 + long_hold_us) * 1u} 20n 20n 20n 60n)
