@@ -1,4 +1,4 @@
-* NOWEL V/I converter: the ladder held at VREF plus a PTAT offset, 0.95 uA out at IOUT
+* NOWEL V/I converter: the ladder held at VREF plus a PTAT offset, 0.96 uA out at IOUT
 
 .subckt nowel_vi PVIN VSS VREF BP PCAS IOUT FGATE FOLD
 
@@ -30,8 +30,10 @@ XCC FGATE VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 * below the tail. Its drain FOLD is only 0.16 V above fb at ss_cold.
 XMF FOLD FGATE fb VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Ladder, 685 kohm at tt: thirteen res_high_po segments of 52.0 kohm and an
-* 8.6 kohm res_generic_po segment, for 0.952 uA at 27 C with fb at 0.652 V.
+* Ladder, 678 kohm at tt: thirteen res_high_po segments of 52.0 kohm and a
+* 1.9 kohm res_generic_po segment, so 0.962 uA at 27 C with fb at 0.652 V. At
+* 0.952 uA the mean and 3 sigma of 200 trip samples spanned 3.97 mA (ss_cold) to
+* 5.92 mA (ff_cold), and the extra 1 % centres them in 4.0 to 6.0 mA.
 XRL1 fb l1 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
 XRL2 l1 l2 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
 XRL3 l2 l3 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
@@ -45,7 +47,7 @@ XRL10 l9 l10 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
 XRL11 l10 l11 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
 XRL12 l11 l12 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
 XRL13 l12 l13 VSS sky130_fd_pr__res_high_po_0p35 L=51.3
-XRG l13 VSS sky130_fd_pr__res_generic_po W=0.5 L=80
+XRG l13 VSS sky130_fd_pr__res_generic_po W=0.5 L=18
 
 * Fold mirror, low-voltage cascode
 * The follower drain is the diode node FOLD, so a clamp on FOLD also sources the
