@@ -244,6 +244,92 @@ We made three attempts, each a copy of ``ae76762`` with one change, run with
    host conditions for a stretch target, and the extracted core has shown a
    wider spread at ff_cold than the schematic.
 
+Attempt 4 takes the temperature term out of the ladder. The trip at tt fell
+by about 0.5e-3/K (4.975 mA at -40 C, 4.580 mA at 125 C), which is the
+ladder's own drift, and the locked corners pair ss with 125 C and ff with
+-40 C, so a third of the spread between them was temperature. The V/I
+converter's OTA now holds the ladder above VREF by an offset that rises with
+temperature. Its NMOS load has five W 4 L 8 units on the VREF side and one on
+the output, so XMPA runs at five times the current of XMPB. The pair is one
+``pfet_01v8_lvt`` W 4 L 16 a side and the tail is two BP units in series
+(0.47 uA instead of 1 uA). The loop bench reads fb at 126 mV above VREF at
+ss_cold, 127 mV at ff_cold, 152 mV at tt, 181 mV at ss_hot and 182 mV at
+ff_hot, so the offset moves by 1.5 mV with the MOS corner and by 56 mV over
+the temperature range. The ladder grew to thirteen res_high_po_0p35 L 51.3
+segments and a res_generic_po W 0.5 L 18 (678 kohm at tt).
+
+We first tried the offset in weak inversion, as planned, and it rose too
+little. In these models the subthreshold slope flattens as the temperature
+rises. The ``make gmid`` tables give the lvt PMOS at L 8 and 3 nA a square a
+gm/ID of 23.5 at ss_cold, 21.3 at tt and 17.7 at ff_hot, so n kT/q grows by a
+third from -40 to 125 C where kT/q grows by 71 %. Pushed into moderate and
+strong inversion the offset grows faster, through the mobility, and also
+more linearly. In operating-point sweeps of the V/I converter alone on the
+master bias (outside sign-off), the old W 16 L 8 pair with a 12:1 load let
+the ladder current fall 2.3 % from 27 to 125 C, and the kept design 1.5 %.
+
+The drift bench (``bench/drift.sp``, project row ``trip_drift``) gives the
+trip at tt within -1.23 % to 0 % of its 27 C value at -40, 0, 85 and 125 C at
+both dropouts (``signoff sim signoff/nowel.toml drift --corner tt --at
+temp=-40,0,27,85,125`` on ``152b89e``). What is left is curvature, since the
+ladder rises faster above 27 C than below and the offset rises slower.
+
+Without mismatch the corners now span 4.375 mA (ss_hot) to 5.510 mA
+(ff_hot), a ratio of 1.26 against 1.36 before (``signoff sim
+signoff/nowel.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples
+30`` on ``152b89e``, extracted core). The band is still missed, and the cold
+corners now bind, because mismatch is largest at -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 0.2 V dropout
+     - Trip without mismatch
+     - Sigma, 30 samples
+     - Mean and 3 sigma
+   * - tt
+     - 4.885 mA
+     - 3.15 %
+     - 4.43 to 5.35 mA
+   * - ss_hot
+     - 4.375 mA
+     - 2.72 %
+     - down to 4.02 mA
+   * - ss_cold
+     - 4.385 mA
+     - 3.81 %
+     - down to 3.89 mA
+   * - ff_cold
+     - 5.475 mA
+     - 3.62 %
+     - up to 6.08 mA
+   * - ff_hot
+     - 5.510 mA
+     - 2.50 %
+     - up to 5.93 mA
+
+The 0.6 V dropout gives the same ends to 0.03 mA. The 30 draws are not those
+of the earlier runs, since the V/I converter's new devices shift the seeded
+sequence for every device after them, and they read wide. With 200 samples at
+0.6 V on ``05a6df0`` (the same circuit with the ladder 1 % longer) the sigma
+was 3.04 % at ss_cold, 2.90 % at ff_cold and 2.13 % at ss_hot, and the ends
+came to 3.97 mA (ss_cold) and 5.92 mA (ff_cold), 1.49 apart. The ladder was
+then shortened by 1 % to centre those ends, which should put them near 4.01
+and 5.98 mA. That 200-sample run was not repeated on ``152b89e``.
+
+The term that binds is the mismatch at -40 C. At that temperature the MOS
+and resistor corners alone spread the trip by 1.25 (ff_cold over ss_cold),
+so the band leaves plus or minus 9 % for 3 sigma, and the 30 draws of the row
+ask for 11.4 % at ss_cold and 10.9 % at ff_cold. Most of it is the sense
+unit's own mismatch. The OTA's offset adds little: 40 mismatch copies of the
+V/I converter in one operating point (outside sign-off) gave 2.7 mV sigma
+of fb at tt (0.41 %), against 1.8 mV (0.37 %) for the old matched pair.
+
+The offset costs some supply rejection. The tail has only 0.2 V across it at
+ss_cold, and the offset follows the tail current, so the ripple row rose
+from 0.44 % to 1.14 % at ss_cold (limit 4 %). The quiet current fell from
+16.7 to 16.25 uA at tt.
+
 The row stays printed as missed, with the figures above.
 
 Model agreed by construction
@@ -267,3 +353,25 @@ The CI run of ``0131d53`` gave SIGNOFF PASS for every configuration, but
 sequencer's three command runs, whose cells file holds no subcircuit at all,
 as runs that took ``nowel_core`` from its schematic. The check now counts runs
 that simulate no cells apart, and still fails if no run holds cells.
+
+V/I start-up past 7 us with the offset load
+-------------------------------------------
+
+With the 5:1 load in place and the old 0.98 pF compensation, the start-up
+bench gave 7.22 us at ss_hot (limit 7 us). The output side of the OTA carries
+80 nA, so its gm is about a seventh of the old equal pair's, and the loop's
+bandwidth fell with it. The compensation is now a MIM W 11 L 11 (about
+0.25 pF). Start-up is back to 2.87 to 3.68 us over the five corners and the
+phase margin is 78 to 86 degrees (``signoff sim signoff/nowel.toml startup``
+and ``loop`` at the five corners on ``152b89e``).
+
+Drift bench stayed at the run's temperature after a reset
+---------------------------------------------------------
+
+The first drift bench set ``option temp=27`` and then ran ``reset`` before
+its second transient, and every run gave a drift of 0.000 %. ``reset``
+reloads the deck, and the deck's own ``.temp`` card, which sign-off writes,
+put the run's temperature back. Without the ``reset`` the option takes
+effect at the next analysis. The bench's first trip at each temperature now
+equals the trip bench's at that temperature (4.830 mA at -40 C, 4.825 mA at
+125 C, 0.2 V dropout), and its 27 C trip is the same in all ten runs.
