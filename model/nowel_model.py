@@ -191,11 +191,37 @@ def ladder_terms(figures):
     out = {"ladder_kohm": figures["ladder_ohm"] / 1e3, "resistor_noise_ratio": ratio}
     values = [figures[f"ladder_ohm_t{index}"] for index in range(len(LADDER_TEMPS))]
     for temp, value in zip(LADDER_TEMPS, values):
-        out[f"ladder_kohm_{'m' if temp < 0 else ''}{abs(temp):g}c"] = value / 1e3
+        out[f"ladder_kohm_{temp_label(temp)}"] = value / 1e3
     (cold, typical, hot), (t_cold, t_typical, t_hot) = values, LADDER_TEMPS
     out["ladder_tc_cold_ppm"] = (typical / cold - 1) / (t_typical - t_cold) * 1e6
     out["ladder_tc_hot_ppm"] = (hot / typical - 1) / (t_hot - t_typical) * 1e6
     return figures["ladder_ohm"], out
+
+
+def temp_label(temp):
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
+def ptat_terms(figures, ladder_ohm, vref):
+    """The V/I offset over temperature, and the drift of I_IN that it leaves with the ladder's R(T).
+
+    ladder_ohm holds R at LADDER_TEMPS. I_IN(T) / I_IN(27 C) = (VREF + V_os(T)) / R(T), over its
+    value at 27 C; the fold ratio is taken as flat.
+    """
+    offsets = [figures[f"vi_offset_t{index}"] for index in range(len(LADDER_TEMPS))]
+    if len(ladder_ohm) != len(LADDER_TEMPS) or not all(value > 0 for value in ladder_ohm):
+        raise ModelError(f"the ladder at {len(LADDER_TEMPS)} temperatures is {ladder_ohm}")
+    currents = [(vref + offset) / value for offset, value in zip(offsets, ladder_ohm)]
+    typical = LADDER_TEMPS.index(27.0)
+    out = {}
+    for temp, offset, current in zip(LADDER_TEMPS, offsets, currents):
+        out[f"vi_offset_mv_{temp_label(temp)}"] = offset * 1e3
+        if temp != 27.0:
+            out[f"i_in_drift_pct_{temp_label(temp)}"] = (current / currents[typical] - 1) * 100
+    (cold, middle, hot), (t_cold, t_middle, t_hot) = offsets, LADDER_TEMPS
+    out["vi_offset_tc_cold_uv_per_k"] = (middle - cold) / (t_middle - t_cold) * 1e6
+    out["vi_offset_tc_hot_uv_per_k"] = (hot - middle) / (t_hot - t_middle) * 1e6
+    return out
 
 
 def vi_terms(figures):
@@ -558,10 +584,12 @@ def ladder_lines(ladder):
 VI_FIGURES = ("i_in", "i_ladder", "v_fb", "v_vref")
 
 
-def vi_deck(header, netlist, parts):
-    """The V/I converter on the master bias and the bench's VREF, into a diode like the mirror input."""
+PTAT_FIGURES = tuple(f"vi_offset_t{index}" for index in range(len(LADDER_TEMPS)))
+
+
+def vi_circuit(header, netlist, parts, title):
     blocks, output = vi_blocks(netlist)
-    lines = ["* NOWEL V/I converter and master bias into a mirror input diode",
+    return [title,
              f".include {header}", f".include {netlist}", f".include {ENV}", *metered_vi(netlist),
              "Vpvin pvin 0 {vdd}",
              "Vvss vss 0 0",
@@ -573,12 +601,27 @@ def vi_deck(header, netlist, parts):
              f"Viin {output} diode 0",
              *mirror_diode(parts, "diode", "XDIODE"),
              ""]
+
+
+def vi_deck(header, netlist, parts):
+    """The V/I converter on the master bias and the bench's VREF, into a diode like the mirror input."""
+    lines = vi_circuit(header, netlist, parts, "* NOWEL V/I converter and master bias into a mirror input diode")
     steps = ["op",
              "let i_in = i(viin)",
              "let i_ladder = i(v.xvi.vladder)",
              "let v_fb = v(xvi.fb)",
              "let v_vref = v(vref)",
              *prints(*VI_FIGURES)]
+    return "\n".join(lines + control(steps))
+
+
+def ptat_deck(header, netlist, parts):
+    """The V/I converter's offset, ladder top against VREF, swept over temperature at the corner."""
+    lines = vi_circuit(header, netlist, parts, "* NOWEL V/I converter offset over temperature")
+    steps = [f"dc temp {LADDER_TEMPS[0]:g} {LADDER_TEMPS[-1]:g} 1",
+             "let offset = v(xvi.fb) - v(vref)"]
+    for index, value in enumerate(LADDER_TEMPS):
+        steps += [f"meas dc vi_offset_t{index} find offset at={value:g}", f"print vi_offset_t{index}"]
     return "\n".join(lines + control(steps))
 
 
@@ -1005,6 +1048,12 @@ def vi_run(run, parts):
     return vi_terms(read_figures(run.simulate("vi", vi_deck(run.header, run.netlist, parts)), VI_FIGURES))
 
 
+def ptat_run(run, parts, ladder_out, vref):
+    ladder_ohm = [ladder_out[f"ladder_kohm_{temp_label(temp)}"] * 1e3 for temp in LADDER_TEMPS]
+    figures = read_figures(run.simulate("ptat", ptat_deck(run.header, run.netlist, parts)), PTAT_FIGURES)
+    return ptat_terms(figures, ladder_ohm, vref)
+
+
 @dataclass
 class Point:
     """Block figures at one dropout."""
@@ -1086,6 +1135,7 @@ def run_model(run):
     out["ladder_vi_kohm"] = vi["ladder_ohm"] / 1e3
     out["ladder_disagreement_pct"] = ladder_disagreement(ladder_ohm, vi) * 100
     check_ladder(ladder_ohm, vi)
+    out.update(ptat_run(run, parts, out, vi["vref"]))
     points = {dropout: dropout_point(run, ladder_ohm, vi, dropout) for dropout in DROPOUTS}
     out.update(noise_run(run, points))
     spreads, shared = mismatch_run(run, ladder, parts, points)

@@ -168,6 +168,43 @@ def test_vi_terms_from_the_tt_log():
     assert model.ladder_disagreement(525466.5, vi) == pytest.approx(0.0, abs=1e-7)
 
 
+# R of the ladder at -40, 27 and 125 C in the same tt run as model_tt_ptat.log (extracted core)
+PTAT_LADDER_OHM = [665238.0, 684735.0, 726544.0]
+
+
+def test_ptat_terms_from_the_tt_log():
+    # ladder top 126.5586, 151.9807 and 181.1036 mV above VREF at -40, 27 and 125 C
+    figures = model.read_figures(tt_log("ptat"), model.PTAT_FIGURES)
+    out = model.ptat_terms(figures, PTAT_LADDER_OHM, 0.5)
+    assert out["vi_offset_mv_27c"] == pytest.approx(151.9807, rel=1e-6)
+    assert out["vi_offset_tc_cold_uv_per_k"] == pytest.approx((151.9807 - 126.5586) / 67 * 1e3, rel=1e-6)
+    assert out["vi_offset_tc_hot_uv_per_k"] == pytest.approx((181.1036 - 151.9807) / 98 * 1e3, rel=1e-6)
+    typical = 0.6519807 / 684735.0
+    assert out["i_in_drift_pct_m40c"] == pytest.approx((0.6265586 / 665238.0 / typical - 1) * 100, rel=1e-6)
+    assert out["i_in_drift_pct_125c"] == pytest.approx((0.6811036 / 726544.0 / typical - 1) * 100, rel=1e-6)
+    assert "i_in_drift_pct_27c" not in out
+
+
+def test_ptat_offset_of_the_other_sign_drifts_far():
+    figures = {name: -value for name, value in model.read_figures(tt_log("ptat"), model.PTAT_FIGURES).items()}
+    out = model.ptat_terms(figures, PTAT_LADDER_OHM, 0.5)
+    assert out["i_in_drift_pct_125c"] < -10
+    assert out["vi_offset_tc_hot_uv_per_k"] < 0
+
+
+@pytest.mark.parametrize("ladder", [PTAT_LADDER_OHM[:2], [665238.0, 0.0, 726544.0]])
+def test_ptat_refuses_a_ladder_without_every_temperature(ladder):
+    figures = model.read_figures(tt_log("ptat"), model.PTAT_FIGURES)
+    with pytest.raises(model.ModelError, match="temperatures"):
+        model.ptat_terms(figures, ladder, 0.5)
+
+
+def test_ptat_log_without_a_temperature_fails():
+    text = tt_log("ptat").replace("vi_offset_t2", "vi_offset_tx")
+    with pytest.raises(model.ModelError):
+        model.read_figures(text, model.PTAT_FIGURES)
+
+
 def test_hold_terms_from_the_tt_log():
     # I_REF between diff = -1.0011 mV (5.001134 uA) and +0.9901 mV (5.009858 uA);
     # FLAG_RAW passes 0.9 V between 1.58752 mV (8.2 mV) and 1.78664 mV (1.7765 V)
