@@ -168,7 +168,8 @@ def test_vi_terms_from_the_tt_log():
     assert model.ladder_disagreement(525466.5, vi) == pytest.approx(0.0, abs=1e-7)
 
 
-# R of the ladder at -40, 27 and 125 C in the same tt run as model_tt_ptat.log (extracted core)
+# R of the ladder at -40, 27 and 125 C from the ladder deck of the same tt run as model_tt_ptat.log
+# (commit 05a6df0, thirteen segments and a res_generic_po L 80, extracted core)
 PTAT_LADDER_OHM = [665238.0, 684735.0, 726544.0]
 
 
