@@ -9,7 +9,7 @@ Rpd pd_src pd 1k
 xvalid pvin flag_valid valid_high
 
 * Mirror input from the bench's 1 uA kit PMOS mirror, read through its own 0 V source
-xrefs pvin 0 vref iin_src bench_refs
+xrefs pvin 0 vref iin_src bench_refs master=1u
 Viin iin_src iin 0
 
 * Comparator bias: the master bias unit at 1 uA, and the cascode diode at 0.47 uA

@@ -1,10 +1,12 @@
 * NOWEL bench environment: chip reference, master bias and host LDO
 
-* VREF through its 1 kohm source resistance, IBIAS from a kit PMOS mirror
-.subckt bench_refs PVIN VSS VREF IBIAS
+* VREF through its 1 kohm source resistance, IBIAS from a kit PMOS mirror. The
+* mirror gives the 0.25 uA master bias unless master is set (the core bench
+* feeds the mirror input 1 uA from it).
+.subckt bench_refs PVIN VSS VREF IBIAS master=0.25u
 Vref vref_src VSS 0.5
 Rref vref_src VREF 1k
-Iref pgate VSS 1u
+Iref pgate VSS {master}
 XMPD pgate pgate PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPO IBIAS pgate PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

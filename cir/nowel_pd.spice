@@ -23,4 +23,24 @@ XMCFO FOLD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.
 XMCBP BP PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMCPC PCAS PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMCCS CSOUT PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* Wake-up kick lines. KDN falls and then KUP rises just after the clamps let go,
+* and their capacitors move BN, NCAS and PCAS most of the way to their operating
+* points at once. With BN fed 0.25 uA and PCAS 0.12 uA the lines alone took 5 to
+* 6 us to charge. The weak devices (L 4) slow the edges on entering power-down,
+* so that the clamps hold the lines at the rails instead of letting them be
+* kicked past them.
+XMIP2 KDN PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN2 KDN PDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIP3 KUP KDN PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN3 KUP KDN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Kick capacitors
+* PCAS gets the large one, since it has the farthest to fall and the fold
+* cascodes take no harm from an undershoot. BN gets a small one, because more
+* capacitance on BN slowed the comparator at the trip (release at ss_hot and
+* 0.6 V dropout). The NCAS kick is 0.3 pF of the line's 0.5 pF decoupling.
+XCKBN BN KUP sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCKNC NCAS KUP sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCKPC PCAS KDN sky130_fd_pr__cap_mim_m3_1 W=17 L=17
 .ends
