@@ -1,4 +1,4 @@
-"""Reference mirror of the sensing core, placed from kit device cells and wired on li1 to met2."""
+"""Reference mirror of the sensing core, placed from kit device cells and wired on li1 to met3."""
 
 import itertools
 import sys
@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from kit import LI, MET1, MET2, rect, via, wire  # noqa: E402
+from kit import LI, MET1, MET2, MET3, rect, via, wire  # noqa: E402
 
 NAME = "nowel_mirror"
 PORTS = ["PVIN", "VSS", "IIN", "NCAS", "SNS", "FLAG", "FLAGB"]
@@ -290,7 +290,10 @@ def drawing(labels=True):
             target = above["IIN" if g == INPUT else "SNS"]
             via(cell, drain, y, MET1, MET2)
             wire(cell, MET2, [(drain, y), (drain, target)], 0.2)
-            via(cell, drain, target, MET1, MET2)
+            if g == INPUT:
+                via(cell, drain, target, MET1, MET2)
+            else:
+                via(cell, drain, target, MET2, MET3)
         for g, spots in sources.items():
             wire(cell, MET1, [(min(spots), below[g]), (bus_x[g], below[g])], 0.23)
             via(cell, bus_x[g], below[g], MET1, MET2)
@@ -314,7 +317,8 @@ def drawing(labels=True):
             fg13_from = (fg13_x, gate_y)
         ring_ties.append((first_x - CASCODE_X / 2, y + 0.25))
 
-    # Cascode drain tracks
+    # Cascode drain tracks. SNS runs on met3 over an empty met1 slot, because
+    # on met1 its neighbours in the channel took a sixth of the sense node's wiring.
     sns_rows = []
     for index in range(1, len(cascode_rows) + 1):
         tracks = channel_tracks[index]
@@ -324,8 +328,7 @@ def drawing(labels=True):
             wire(cell, MET1, [(iin_x, tracks["IIN"]), (last, tracks["IIN"])], 0.23)
             via(cell, iin_x, tracks["IIN"], MET1, MET2)
         last = max(cascode_x[k] for k, g in enumerate(members) if g != INPUT) + CASCODE_STRIP
-        wire(cell, MET1, [(sns_x, tracks["SNS"]), (last, tracks["SNS"])], 0.23)
-        via(cell, sns_x, tracks["SNS"], MET1, MET2)
+        wire(cell, MET3, [(sns_x, tracks["SNS"]), (last, tracks["SNS"])], 0.3)
         sns_rows.append(tracks["SNS"])
 
     # Drain buses
@@ -383,7 +386,9 @@ def drawing(labels=True):
     ncas_pad = (ncas_x, (row_ys[0] + row_ys[1]) / 2)
     pad(cell, *ncas_pad)
     ports["NCAS"].append(ncas_pad)
-    wire(cell, MET2, [(sns_x, min(sns_rows)), (sns_x, top)], 0.3)
+    wire(cell, MET3, [(sns_x, min(sns_rows)), (sns_x, top)], 0.3)
+    via(cell, sns_x, native_y, MET2, MET3)
+    via(cell, sns_x, top, MET2, MET3)
 
     # Substrate straps
     rail_y = row_y(0) - 2.6
