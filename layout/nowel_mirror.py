@@ -256,7 +256,6 @@ def drawing(labels=True):
             below = cascode_rows[index - 1]
             if INPUT in below:
                 names.append("IIN")
-            names.append("SNS")
         if index < len(cascode_rows):
             names += sorted(set(cascode_rows[index]))
         return names
@@ -287,13 +286,12 @@ def drawing(labels=True):
             wire(cell, MET2, [(source, y), (source, below[g])], 0.2)
             via(cell, source, below[g], MET1, MET2)
             sources.setdefault(g, []).append(source)
-            target = above["IIN" if g == INPUT else "SNS"]
-            via(cell, drain, y, MET1, MET2)
-            wire(cell, MET2, [(drain, y), (drain, target)], 0.2)
             if g == INPUT:
-                via(cell, drain, target, MET1, MET2)
+                via(cell, drain, y, MET1, MET2)
+                wire(cell, MET2, [(drain, y), (drain, above["IIN"])], 0.2)
+                via(cell, drain, above["IIN"], MET1, MET2)
             else:
-                via(cell, drain, target, MET2, MET3)
+                via(cell, drain, y, MET1, MET3)
         for g, spots in sources.items():
             wire(cell, MET1, [(min(spots), below[g]), (bus_x[g], below[g])], 0.23)
             via(cell, bus_x[g], below[g], MET1, MET2)
@@ -317,8 +315,9 @@ def drawing(labels=True):
             fg13_from = (fg13_x, gate_y)
         ring_ties.append((first_x - CASCODE_X / 2, y + 0.25))
 
-    # Cascode drain tracks. SNS runs on met3 over an empty met1 slot, because
-    # on met1 its neighbours in the channel took a sixth of the sense node's wiring.
+    # Cascode drain tracks, IIN on met1 in the channel above its row and SNS on
+    # met3 straight over the drains. SNS left the channel because its met1
+    # neighbours there added about a fifth of its capacitance in the mirror.
     sns_rows = []
     for index in range(1, len(cascode_rows) + 1):
         tracks = channel_tracks[index]
@@ -328,8 +327,8 @@ def drawing(labels=True):
             wire(cell, MET1, [(iin_x, tracks["IIN"]), (last, tracks["IIN"])], 0.23)
             via(cell, iin_x, tracks["IIN"], MET1, MET2)
         last = max(cascode_x[k] for k, g in enumerate(members) if g != INPUT) + CASCODE_STRIP
-        wire(cell, MET3, [(sns_x, tracks["SNS"]), (last, tracks["SNS"])], 0.3)
-        sns_rows.append(tracks["SNS"])
+        wire(cell, MET3, [(sns_x, row_ys[index - 1]), (last, row_ys[index - 1])], 0.3)
+        sns_rows.append(row_ys[index - 1])
 
     # Drain buses
     for g in range(14):
