@@ -1,8 +1,8 @@
 * NOWEL comparator: SNS against OUT, FLAG = FLAG_RAW and FLAG_VALID
 .subckt nowel_comp PVIN VSS PD SNS OUT BN CSOUT FLAG_VALID FLAG FLAGB RSW
 
-* SNS to OUT resistor: 200 kohm sets the sense node's time constant, about 25 ns
-* with the 71 fF of wiring that SNS carries in the drawn core. It carries nothing
+* SNS to OUT resistor: 200 kohm sets the sense node's time constant with the
+* node's capacitance, 58 fF of it wiring in the drawn core. It carries nothing
 * at the decision point (SNS = OUT), and gives
 * 10 mV of input per 1 % of trip, which is also how the comparator offset reaches
 * the trip. Opened in power-down by an lvt switch, since a
