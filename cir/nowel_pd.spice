@@ -27,13 +27,14 @@ XMCCS CSOUT PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 p
 * Wake-up kick lines. KDN falls and then KUP rises just after the clamps let go,
 * and their capacitors move BN, NCAS and PCAS most of the way to their operating
 * points at once. With BN fed 0.25 uA and PCAS 0.12 uA the lines alone took 5 to
-* 6 us to charge. The weak devices (L 4) slow the edges on entering power-down,
-* so that the clamps hold the lines at the rails instead of letting them be
-* kicked past them.
-XMIP2 KDN PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 6 us to charge. Every edge is fast (L 0.5), so that a power-down pulse of 30 ns
+* still resets the kick lines; with L 4 on the entering edges such a pulse left
+* half a kick and start-up took 5.2 us at ss_hot. Entering power-down, the kick
+* then carries the lines up to 0.27 V past the rails until the clamps take them.
+XMIP2 KDN PDB PVIN PVIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN2 KDN PDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIP3 KUP KDN PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN3 KUP KDN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN3 KUP KDN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Kick capacitors
 * PCAS gets the large one, since it has the farthest to fall and the fold
