@@ -5,7 +5,7 @@
 * Input diode, four units in series, so that a BN unit (W 2 L 4) carries 1 uA
 * In these models a stack of four W 2 units carries less than a quarter of one
 * unit at the same gate, and sat 6 to 12 mV high. W 2.22 brings BN to within
-* 2 mV of the single 1 uA unit at every corner.
+* 2 mV of the single 1 uA unit at every corner, the skewed sf and fs included.
 * The 21 kohm series resistor carries no DC current. It keeps the input switch's
 * charge injection and the pin route off the BN line, and holds IBI at BN in power-down.
 XMN0A IBI BN in1 VSS sky130_fd_pr__nfet_01v8 W=2.22 L=4 ad=0.64 as=0.64 pd=5.02 ps=5.02
@@ -15,9 +15,10 @@ XMN0D in3 BN VSS VSS sky130_fd_pr__nfet_01v8 W=2.22 L=4 ad=0.64 as=0.64 pd=5.02 
 XRIN IBI BN VSS sky130_fd_pr__res_high_po_0p35 L=20
 
 * BP leg, 0.5 uA: two input-stack units into one W 2 L 7.3 diode
-* The diode length holds BP within 2 mV of the single 1 uA unit at every
-* corner. Half the old current is as low as the release row allows, because
-* BP also sets the NCAS leg, and a softer BP let NCAS drift on the trip ramp.
+* The diode length holds BP within 2 mV of the single 1 uA unit at the five
+* sign-off corners, and within 3.2 mV at the skewed sf corner. Half the old
+* current is as low as the release row allows, because BP also sets the NCAS
+* leg, and a softer BP let NCAS drift on the trip ramp.
 XMN1A BP BN bp1 VSS sky130_fd_pr__nfet_01v8 W=2.22 L=4 ad=0.64 as=0.64 pd=5.02 ps=5.02
 XMN1B bp1 BN VSS VSS sky130_fd_pr__nfet_01v8 W=2.22 L=4 ad=0.64 as=0.64 pd=5.02 ps=5.02
 XMP1 BP BP PVIN PVIN sky130_fd_pr__pfet_01v8 W=2 L=7.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,7 +42,8 @@ XCNC NCAS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * PCAS leg, 0.12 uA: four input-stack units over a W 2 L 16
 * The long device at the bottom gives the leg the same spread over the corners
-* as the two-unit leg it replaces, so PCAS stays within 3 mV.
+* as the two-unit leg it replaces, so PCAS stays within 3 mV at the five
+* sign-off corners and within 6 mV at the skewed sf and fs corners.
 XMN3A PCAS BN pc1 VSS sky130_fd_pr__nfet_01v8 W=2.22 L=4 ad=0.64 as=0.64 pd=5.02 ps=5.02
 XMN3B pc1 BN pc2 VSS sky130_fd_pr__nfet_01v8 W=2.22 L=4 ad=0.64 as=0.64 pd=5.02 ps=5.02
 XMN3C pc2 BN pc3 VSS sky130_fd_pr__nfet_01v8 W=2.22 L=4 ad=0.64 as=0.64 pd=5.02 ps=5.02

@@ -400,3 +400,73 @@ put the run's temperature back. Without the ``reset`` the option takes
 effect at the next analysis. The bench's first trip at each temperature now
 equals the trip bench's at that temperature (4.830 mA at -40 C, 4.825 mA at
 125 C, 0.2 V dropout), and its 27 C trip is the same in all ten runs.
+
+Supply current toward 14 uA
+---------------------------
+
+At 16.25 uA at tt the detector drew 6.1 uA in its comparator, 4.8 uA as
+I_REF, 2.4 uA in the V/I converter, 1.9 uA in the bias lines and 1.0 uA of
+master bias (budget bench at tt on 33d7fb4). We aimed at 14 uA without losing
+margin on any other row, in particular the release at ss_hot, 11.165 % at
+0.6 V dropout on the extracted core. All figures below are from ``signoff
+sim`` runs on the extracted core, without mismatch unless a run says so.
+
+The first step cut the master bias and the bias lines (713b462). IBIAS fell to
+0.25 uA into a BN diode of four units in series, the BP leg to 0.5 uA and the
+PCAS leg to 0.12 uA, with the line voltages held within a few mV of the old
+ones. Kick capacitors, driven by two inverters in the power-down block, carry
+BN, NCAS and PCAS most of the way to their operating points at wake-up, since
+the weaker lines alone took 5 to 6 us to charge. The quiet row fell to
+14.66 uA, but the release at ss_hot rose to 11.27 %. The bias lines now
+recover more slowly after the comparator switches: 400 ns after FLAG rises BN
+was still 6.2 mV low, against 0.4 mV with the 1 uA diode. More capacitance on
+BN does not help, since the dip's area is the kicked charge times the line's
+impedance. With 0.5 pF or 2 pF more on BN, or without the BN kick, the
+release bench at ss_hot moved by 2 uA of load at most.
+
+We then won lag back on SNS. Extraction put 71.1 fF on SNS. Extracting the
+blocks one at a time gave 56.5 fF in the mirror, 5.9 fF in the slice, 5.8 fF
+in the comparator and about 3 fF in the core's own route, so moving the met4
+drop to the mirror gains little. About 22 fF of the mirror's part sits in the
+65 finger cascodes themselves (0.34 fF a unit), which no route reaches. The
+rest came mostly from the three met1 SNS tracks in the cascode channels, each
+about 50 um long at 0.22 um from the IIN track and a finger source track. SNS
+now runs on met3 straight over each cascode row, with a via stack on each
+finger drain (06e4e07). That gave 57.9 fF and a release of 11.10 % at ss_hot.
+
+Two comparator cuts were tried on that routing:
+
+- A sink of one unit (1 uA) gave 11.35 %. The sink sets how fast CSOUT falls
+  at the trip, and the trip moved up by 20 uA.
+- A tail of three units (3 uA) gave 11.175 %, kept. The fourth place is drawn
+  as a dummy beside the sink. A dummy at the first place failed met1.3b,
+  because its shorting met1 is wider than 3 um and came 0.25 um from the ring
+  tie's pad.
+
+Hand-edited copies of the extracted netlist (outside sign-off, 0.6 V only)
+showed that finer steps do not help: a 3.5 uA tail gave 11.27 %, a 1.5 uA sink
+11.24 %, and a 3 uA tail with a 2.5 or 3 uA sink 11.19 and 11.18 %.
+
+The kept design draws 13.66 uA at tt (quiet and budget benches on 1f9ea4e),
+with the release at 11.175 % at ss_hot and 11.14 % at ss_cold. The trip
+bench's 5 ns step puts FLAG's edges on a grid of about 5 uA of load, or
+0.12 % of release, so the kept release sits within one step of the old
+11.165 %. Under mismatch and a lower master bias the release has less room
+than before (Design review, Review of the lower-current bias).
+
+Start-up after a short power-down pulse
+---------------------------------------
+
+The kick inverters first had weak devices (L 4) on the edges that enter
+power-down, to keep the kicks from driving the lines past the rails while the
+clamps take them. A power-down pulse of 20 to 70 ns then reset the kick lines
+only part of the way, and the next wake got half a kick: the new
+``startup_pulse`` bench gave 5.23 us at ss_hot with a 30 ns pulse 20 ns after
+a release, and 4.34 us 10 us after it, against 2.4 us after a long
+power-down. The limit is 7 us, so this was margin lost rather than a failure.
+All four kick devices are now L 0.5, and the same runs give 2.78 and 3.25 us.
+Entering power-down, the lines now overshoot the rails by up to 0.27 V for a
+few ns (PCAS above PVIN at ff_hot), too little and too brief to matter. The
+power-down current is unchanged (0.024 uA at ff_hot) and start-up after a long
+power-down is 2.40 to 2.98 us (``signoff sim`` of ``startup``,
+``startup_pulse`` and ``powerdown`` at the five corners on c1762cb).

@@ -18,8 +18,8 @@ BLOCKS = [("pd", False), ("bias", False), ("vi", False), ("core", True), ("pass"
 
 def master_from_env():
     """The master bias that the bench feeds, as env.inc states it, in uA."""
-    match = re.search(r"^Iref pgate VSS (\S+)u\s*$", (ROOT / "bench" / "env.inc").read_text(), re.M)
-    assert match, "env.inc has no Iref line in microamps"
+    match = re.search(r"^\.subckt bench_refs .* master=(\S+)u\s*$", (ROOT / "bench" / "env.inc").read_text(), re.M)
+    assert match, "env.inc's bench_refs has no master value in microamps"
     return float(match.group(1))
 
 
