@@ -444,3 +444,105 @@ timed in the flow with the derate and the SPEF applied; the planted faults
 (the ladder drawn short caught by ``trip`` at ff_cold, the blank one clock
 short caught by ``seq_bench``); the noise estimate's referral, band and
 solver; the mismatch formulas; and the stretch row's ratios.
+
+Review of the landed design, and of the temperature term
+---------------------------------------------------------
+
+The landed design was read once more before the threshold's temperature term
+went in. Findings 1 to 6 come from that reading, with client runs of the
+project's trip bench at extra conditions. Findings 7 and 8 come from a
+reviewer with no part in the temperature term, who read the V/I converter's
+netlist, its loop and start-up waveforms and the drift bench. Runs are
+``signoff sim`` runs on the extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The threshold rests on the sense unit and the 992 outer pass units
+       seeing the same source voltage. A resistance between the two moved
+       the trip by -0.7 % (0.1 ohm) and -6.3 % (1 ohm) at tt, -1.0 % and
+       -8.4 % at ff_cold (client runs at 0.4 V dropout). The array is not
+       drawn and the datasheet's threshold did not include the term.
+     - serious
+     - The ``pvin_drop`` bench puts a resistance r_pvin in the pass array's
+       source port, a parameter of the deck, and gives the shift against the
+       run without it. The datasheet states the sensitivity (-6.2 %/ohm at tt,
+       -8.3 to -8.4 %/ohm at ff_cold, run on 9c7034f) and the 0.06 ohm that
+       keeps the shift under 0.5 %.
+     - ``pvin_drop`` in ``signoff/pending`` until the drawn array gives its
+       figure.
+   * - 2
+     - Without CLK, FLAG_VALID never rises after PD is released, so FLAG stays
+       masked and an overload is never flagged.
+     - moderate
+     - The clock is stated as the integrator's obligation in the pin table,
+       the behaviour notes and the datasheet. The sequencer's testbench stops
+       the clock before and after FLAG_VALID rises, with a coverage bin each.
+     - ``seq_bench``.
+   * - 3
+     - The start-up bench held PD for 1 us and the wake bench for 3 us, while
+       in use PD is held for whole duty cycles, long enough for every line to
+       settle at its clamp.
+     - moderate
+     - The start-up bench holds PD for 100 us at every corner, and the wake
+       bench wakes the 0.96 load a second time after 100 us. Both print the
+       bias nodes at the release. The wake's planted fault stays on the short
+       wake.
+     - ``startup`` and ``wake_time`` at every corner.
+   * - 4
+     - With the host in dropout (OUT about 10 mV below PVIN) the trip at tt
+       rose to 5.62 mA (+16 %), which the datasheet did not say.
+     - note
+     - The datasheet states it as outside the operating range, with the
+       project's own run (5.68 mA at tt, +17 %, on 348f156).
+     - Reading.
+   * - 5
+     - The trip rises with the load's ramp rate by the detector's lag, and the
+       datasheet gave only the 1 mA/us figure.
+     - note
+     - The ``trip_ramp`` bench, run by ``make plots``, and a table in the
+       datasheet at 0.1 to 10 mA/us (tt 4.78 to 5.33 mA, ss_hot 4.09 to
+       4.69 mA, ff_cold 5.59 to 6.11 mA, on 348f156).
+     - ``make plots``.
+   * - 6
+     - On a fresh machine ``make trip`` stopped at the layout with no gdstk,
+       since only CI installed the Python packages.
+     - moderate
+     - One requirements file, installed by ``make python-packages``, which the
+       layout, the tests and the plots depend on, and which CI calls.
+     - ``make trip`` run after gdstk was uninstalled.
+   * - 7
+     - The V/I offset follows the OTA's tail current, which comes from the
+       master bias. In operating points of the schematic at ss_cold, tt and
+       ff_hot, +10 % of IBIAS raised I_IN by 0.59 to 0.89 %, so the trip now
+       moves about 0.08 % for each % of IBIAS, a term the threshold budget
+       and the host conditions do not hold.
+     - moderate
+     - A bench that holds the trip over the master bias's tolerance, and a
+       model term for it, or a tail current that no longer sets the offset.
+       Not built yet.
+     - ``ibias_sensitivity`` in ``signoff/pending``.
+   * - 8
+     - The model's PTAT tests replay a ladder whose values were typed from
+       the run of 05a6df0, one commit before the ladder's generic segment was
+       shortened, and the test's comment did not say so.
+     - minor
+     - The case's comment names the run its values come from. The term's code
+       takes the ladder from each run, so the model row is unaffected.
+     - ``tests/test_model.py``; ``model_agreement`` at every corner.
+
+Checked and found sound in the same review. By runs of the V/I converter on
+the master bias: the headroom at ss_cold (FOLD 0.155 V above fb), with the
+output-side tail device XMT2 at the edge of saturation there, the offset's own
+mismatch (3.02 mV sigma of fb at tt, 1.39 % of the trip at 3 sigma), and a
+single equilibrium of the loop, tried from node sets. By reading: the drift
+bench and its row, the start-up bench's 100 us hold, and the ``pvin_drop``
+bench, whose resistance carries the current of the 992 outer units and moves
+their bodies with their sources, as a drawn array's metal would.
