@@ -546,3 +546,81 @@ single equilibrium of the loop, tried from node sets. By reading: the drift
 bench and its row, the start-up bench's 100 us hold, and the ``pvin_drop``
 bench, whose resistance carries the current of the 992 outer units and moves
 their bodies with their sources, as a drawn array's metal would.
+
+Review of the lower-current bias
+--------------------------------
+
+The lower master bias, its bias lines and the wake-up kicks (713b462) were
+read by a reviewer with no part in them, who ran the bias and power-down
+blocks against the old ones in the same decks (extracted core, other blocks
+schematic) and looked at the waveforms at wake-up, on entering power-down and
+around the trip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A power-down pulse of 20 to 70 ns, while awake or just after a
+       release, reset the kick lines only part of the way, since their
+       inverters had L 4 devices on the entering edges. The next wake got half
+       a kick and I_REF settled in 5.38 us at ss_hot (3.68 us for the old
+       bias in the same case), against 2.5 to 3.1 us after a long power-down.
+     - moderate
+     - Every kick device is L 0.5. Entering power-down the lines now overshoot
+       the rails by up to 0.27 V for a few ns, and the power-down current is
+       unchanged.
+     - Project row ``startup_pulse`` (30 ns pulse 20 ns and 10 us after a
+       release, every corner): 1.36 to 3.25 us on c1762cb, 5.23 us at
+       ss_hot with the L 4 inverters.
+   * - 2
+     - The release follows the master bias three times as much as before,
+       because the 0.25 uA lines recover slowly after the comparator
+       switches (BN 6.2 mV low 400 ns after FLAG rises, 0.4 mV before). At
+       ss_hot and 0.6 V dropout 0.9 times the master bias gave 11.48 %
+       (11.23 % before), and the worst of 30 mismatch samples 11.81 %
+       (11.52 % before), against 12 %.
+     - moderate
+     - Not built. A lower impedance on the comparator's BN (a diode of its
+       own, or a line buffer) would remove it, at some current.
+     - ``ibias_sensitivity`` in ``signoff/pending``, widened to the release.
+   * - 3
+     - The kicks carry CSOUT 0.29 V above PVIN at ff_cold (0.17 V before)
+       and FOLD 0.09 V below VSS at ff_hot at wake-up.
+     - minor
+     - None needed. The overshoots last a few ns and are too small to make a
+       junction conduct.
+     - ``powerdown`` and ``startup`` at every corner.
+   * - 4
+     - The bias cell's comments said the BP and PCAS lines stay within 2 and
+       3 mV of the old ones at every corner. At the skewed sf and fs corners
+       they move by up to 3.2 and 5.7 mV.
+     - minor
+     - The comments name the corners of each figure.
+     - Reading.
+   * - 5
+     - The README's pin table still gave a 1 uA master bias, and the pending
+       row for the supply current still gave 16.25 uA.
+     - minor
+     - Both updated with the new figures and their runs.
+     - Reading.
+
+Checked and found sound in the same review, by runs: the BN line against the
+old one at five process corners, three supplies and -40 to 125 C in 5 C
+steps (within -2.0 to +1.7 mV); start-up after a long power-down at every
+corner (2.53 to 3.07 us), with a slow IBIAS edge (1 and 3 us ramps), slow PD
+edges (0.1 and 1 us) and a master bias of plus and minus 10 %; power-down
+current at every corner; the release at ss_cold and ff_cold without
+chatter; and the trip at ss_hot against the master bias (about 0.9 % per
+10 %, as before). Not checked: the ripple bench, the crossing corners, the
+bias stacks' own mismatch, and the layout of the bias and power-down blocks,
+which are not drawn yet.
+
+The SNS route and the three-unit comparator tail that followed were not part
+of this review. They were checked by the core's own configuration (DRC in
+both decks and LVS) and by the rows at every corner on 1f9ea4e.
