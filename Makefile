@@ -86,7 +86,7 @@ signoff: seq gds
 
 # Trip mismatch with 200 samples at the binding corners, on the extracted core; outside CI
 mc: seq gds
-	$(SIGNOFF) sim $(CONFIG) trip --corner ff_cold,ss_hot --samples 200 -j $(JOBS) --out $(BUILD)/mc
+	$(SIGNOFF) sim $(CONFIG) trip --corner ff_cold,ss_cold --samples 200 -j $(JOBS) --out $(BUILD)/mc
 
 test: pytest signoff
 

@@ -49,7 +49,7 @@ def make_inputs(folder, skip=()):
             if corner == "tt":
                 trips("temperatures", f"tt_dropout_{dropout}_temp_-40.0", nominal + 0.2)
                 trips("temperatures", f"tt_dropout_{dropout}_temp_125.0", nominal - 0.2)
-            if corner in ("ff_cold", "ss_hot"):
+            if corner in ("ff_cold", "ss_cold"):
                 trips("mc", f"{corner}_dropout_{dropout}", nominal)
         if corner in ("tt", "ss_hot", "ff_cold") and f"{corner}_dropout_0.6" not in skip:
             make_wave_run(folder / "trip_wave", "trip_wave", f"{corner}_dropout_0.6", "datasheet_trip_wave.dat",

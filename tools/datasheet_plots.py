@@ -25,7 +25,7 @@ DPI = 100
 TYPICAL = "tt"
 HYSTERESIS_CORNERS = ("tt", "ss_hot", "ff_cold")
 HYSTERESIS_DROPOUT = 0.6
-MISMATCH_CORNERS = ("ff_cold", "ss_hot")
+MISMATCH_CORNERS = ("ff_cold", "ss_cold")
 
 COLOURS = ["#1f5fa8", "#c0392b", "#2e8b57", "#8e44ad", "#d4880f"]
 

@@ -2,7 +2,7 @@
 
 NOWEL is an overcurrent detector hard macro for the 1.8 V PMOS low-dropout
 regulators of a SKY130 power-management chip. It flags a 5 mA load to within
-+-35 % untrimmed over corners, mismatch and -40 to 125 C, draws about 17 uA
++-35 % untrimmed over corners, mismatch and -40 to 125 C, draws about 14 uA
 while on and only leakage in power-down, and is blanked after wake-up by a
 small SystemVerilog sequencer.
 
@@ -14,10 +14,13 @@ than the pass units to carry I_REF, so SNS sits below OUT. Above it SNS rises
 past OUT and the comparator trips. The threshold depends on geometry and I_REF
 alone.
 
-I_REF comes from a V/I converter (VREF across a 525 kohm poly ladder) and a
-1:5 cascoded NMOS mirror with thirteen equal output fingers. While FLAG is
-high one finger is off, so FLAG releases 1/13 below the trip current. The
-ladder sits 5 % above 500 kohm, which puts the typical trip at 4.84 mA,
+I_REF comes from a V/I converter and a 1:5 cascoded NMOS mirror with
+thirteen equal output fingers. While FLAG is high one finger is off, so FLAG
+releases 1/13 below the trip current. The converter's OTA holds a 678 kohm
+poly ladder about 152 mV above VREF at tt, through a deliberate offset from
+an unequal load on its input pair. The offset rises with temperature, as the
+ladder does, so the ladder current and the trip stay within 2 % from -40 to
+125 C. The ladder's value puts the typical trip at 4.88 mA, below 5 mA
 because the resistor corners spread the trip further up than down.
 
 ```
@@ -28,7 +31,7 @@ because the resistor corners spread the trip further up than down.
  OUT  ──┘               │         │                  FLAG_VALID ──►────┘
                         │         ├── 200k to OUT, SNS floor
                         │         └── 13 fingers of 5/13 uA, one off while FLAG
-                        │   cascoded NMOS mirror 1:5 ◄─ 1 uA ◄─ V/I ◄─ VREF
+                        │   cascoded NMOS mirror 1:5 ◄─ 0.96 uA ◄─ V/I ◄─ VREF
  IBIAS ─► bias ─► OTA tail, comparator tail and sink, cascode gates
  PD ────► power-down clamps          CLK, RST_N, PD ─► sequencer ─► FLAG_VALID
 ```
@@ -58,7 +61,7 @@ cross to the input pair side by side. The plot is made by
 | CTRL | input | pass gate, driven by the host LDO's error amplifier |
 | OUT | output | regulator output, PVIN - 0.2 V to PVIN - 0.6 V |
 | VREF | input | 0.5 V from the chip reference, no DC load |
-| IBIAS | input | 1 uA master bias, sunk |
+| IBIAS | input | 0.25 uA master bias, sunk. The trip moves about 0.08 %, and the release at ss_hot about 0.02 points of its %, for each % of IBIAS error (see Behaviour notes) |
 | PD | input | power-down, active high |
 | FLAG_VALID | input | from the sequencer (`rtl/nowel_seq.sv`), 16 clocks of 2 MHz after the synchronised release of PD. The sequencer's clock must run: without it FLAG_VALID never rises and FLAG stays masked |
 | FLAG | output | overload: FLAG_RAW and FLAG_VALID |
@@ -161,6 +164,17 @@ which CI prints after every run.
   Metal between their sources moves it by about -1.25 %/mV of drop at tt and
   -1.7 %/mV at ff_cold (the `pvin_drop` bench, see the datasheet), so the
   drawn pass array must tie the sense unit's source among the pass units.
+- The trip and the release follow the master bias, because the V/I
+  converter's offset follows its tail current and the comparator's bias lines
+  recover more slowly at lower current. +10 % of IBIAS raised the ladder
+  current 0.59 to 0.89 % (schematic operating points at ss_cold, tt and
+  ff_hot), and 0.9 times IBIAS took the release at ss_hot and 0.6 V dropout
+  from 11.27 to 11.48 % (trip bench on 713b462, outside sign-off). No row
+  holds an IBIAS tolerance yet (`signoff/pending`).
+- A power-down pulse as short as 30 ns is a full power-down: the wake-up kick
+  lines reset within it. Start-up after such a pulse took 1.36 to 3.25 us
+  over the corners, against 2.40 to 2.98 us after a long power-down
+  (`startup_pulse` and `startup` on c1762cb).
 - Outside the dropout range the trip moves. With OUT 10 mV below PVIN it was
   5.68 mA at tt, 17 % above the figure at 0.2 V.
 
