@@ -44,7 +44,7 @@ array stay schematic, with estimated wiring between the blocks.
 
 ![nowel_core layout](doc/nowel_core_layout.png)
 
-The core measures 104.2 x 143.4 um (14,950 um2 by the sign-off's area
+The core measures 104.3 x 142.5 um (14,857 um2 by the sign-off's area
 figure), most of it the mirror's 7 x 19 array of W 2 L 8 units with a ring of
 dummies, in which every finger's five units and the input's thirteen have
 their centroid on the array's centre. The slice (D P P P P S P P P P D in one
@@ -266,7 +266,7 @@ min, most of it the clean copy's analog rows on one core.
 | `make trip` | trip bench at tt, both dropouts; prints the trip current |
 | `make test` | pytest on the project's Python, then `signoff run` on each configuration in `signoff/`, the extracted-core check, and the pending list |
 | `make gds` | the core's layout, `build/gds/nowel_core.gds` |
-| `make mc` | trip bench with 200 mismatch samples at ff_cold and ss_hot, outside CI |
+| `make mc` | trip bench with 200 mismatch samples at ff_cold and ss_cold, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
 | `make plots` | the datasheet's plot runs and `tools/datasheet_plots.py`, outside CI; `MC=folder` names a finished `make mc` |
 | `make gmid` | gm/ID tables of every device type at the five corners, in `build/gmid/` |
