@@ -140,6 +140,25 @@ JOBS=6`, 15 min) it gave:
 Both ends stay inside 3.25 to 6.75 mA; the stretch band of 4.0 to 6.0 mA is
 missed at both.
 
+### Supply current by block
+
+The `budget` bench repeats the quiet bench's hold (load at 95 % of the trip,
+tt) with a 0 V source in each block's PVIN and OUT connections and in IBIAS,
+and checks that the blocks add up to the VSS current. From `signoff sim
+signoff/nowel.toml quiet budget --corner tt` on commit `1f9ea4e`:
+
+| Block | Current | Of which |
+|---|---|---|
+| nowel_core (sense slice, mirror, comparator) | 9.91 uA | comparator tail 3.01 uA, common-source sink 2.09 uA, I_REF and the rest 4.81 uA |
+| nowel_vi (V/I converter) | 2.39 uA | ladder 0.96 uA, fold copy 0.96 uA, OTA tail 0.47 uA |
+| nowel_bias (bias lines) | 1.11 uA | BP leg 0.5 uA, NCAS leg 0.47 uA, PCAS leg 0.12 uA |
+| IBIAS (master bias) | 0.25 uA | |
+| nowel_pd (power-down switches) | 0.01 uA | |
+| Sum | 13.67 uA | VSS current 13.67 uA |
+
+The split inside nowel_vi and nowel_bias is by design (their legs are not
+measured one by one); the core's tail and sink are read by the bench.
+
 Pending rows and parts, with their reasons, are listed in `signoff/pending`,
 which CI prints after every run.
 
