@@ -15,10 +15,10 @@ XMRS RSW PD OUT PVIN sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58
 XMN1 D1 SNS TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 D2 OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Tail, three BN units for 3 uA. Below the trip D2 rests on the tail node, and
-* this current sets how fast it climbs back. With SNS carrying 58 fF of wiring a
-* fourth unit gained only 0.075 % of release at ss_hot for 1 uA more.
-XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail, four BN units for 4 uA. Below the trip D2 rests on the tail node, and
+* this current sets how fast it climbs back. Delay tables, 10 mV step: 20 ns
+* through the comparator at tt, 22 ns at ss_hot (lag budget 70 ns at ss_hot).
+XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lvt mirror load: its Vsg of about 0.5 V keeps the pair saturated with the input 0.2 V below PVIN
 XMP1 D1 D1 PVIN PVIN sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

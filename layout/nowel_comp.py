@@ -98,7 +98,7 @@ def draw(labels=True):
     # Common-source stage XMCS, one short unit in a ring of its own
     cs = Row(cell, kit.device("pfet_01v8_lvt", w=1, l=0.5), load.right() + RING_GAP + 1.05, Y_PMOS, 1,
              strip=0.395, gate=0.82, rail=1.33, ring=1.05)
-    # Tail T T T, a dummy, and sink K K
+    # Tail T T T T and sink K K
     tail_x = pair.right() + RING_GAP + 2.8
     tail = Row(cell, kit.device("nfet_01v8", w=2, l=4), tail_x, Y_NMOS, 6,
                strip=2.145, gate=1.275, rail=1.785, ring=2.8)
@@ -144,9 +144,6 @@ def draw(labels=True):
     for index in (0, 5):
         dummy(cell, load, index, load.rail)
         via(cell, load.x[index], Y_PMOS + UPPER)
-
-    # The fourth tail place stays drawn beside the sink; a dummy there clears the ring tie's pad
-    dummy(cell, tail, 3, tail.rail)
 
     left_edge = sns_x - 0.4
 
@@ -206,17 +203,17 @@ def draw(labels=True):
     via(cell, cs.x[0], Y_PMOS - cs.gate)
 
     # TAIL
-    track(cell, Y_NMOS + UPPER, pair.source(1), tail.drain(2))
+    track(cell, Y_NMOS + UPPER, pair.source(1), tail.drain(3))
     for index in (1, 2, 3, 4):
         via(cell, pair.source(index), Y_NMOS + UPPER)
-    for index in (0, 1, 2):
+    for index in (0, 1, 2, 3):
         via(cell, tail.drain(index), Y_NMOS + UPPER)
 
     # BN on the tail and sink gates
     bn_x = tail.left() - RING_GAP / 2
     track(cell, Y_NMOS + tail.gate, bn_x, tail.x[-1])
-    for index in (0, 1, 2, 4, 5):
-        via(cell, tail.x[index], Y_NMOS + tail.gate)
+    for centre in tail.x:
+        via(cell, centre, Y_NMOS + tail.gate)
     kit.square(cell, kit.MET2, bn_x, Y_NMOS + tail.gate, PAD)
     ports["BN"] = [(bn_x, Y_NMOS + tail.gate)]
 
