@@ -18,6 +18,8 @@ XMN2 D2 OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=
 * Tail, four BN units for 4 uA. Below the trip D2 rests on the tail node, and
 * this current sets how fast it climbs back. Delay tables, 10 mV step: 20 ns
 * through the comparator at tt, 22 ns at ss_hot (lag budget 70 ns at ss_hot).
+* Three units would save 1 uA but gave 11.31 % of release at ss_hot and 0.6 V
+* dropout against 11.20 %, read at a 0.5 ns step.
 XMT TAIL BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lvt mirror load: its Vsg of about 0.5 V keeps the pair saturated with the input 0.2 V below PVIN

@@ -438,21 +438,32 @@ Two comparator cuts were tried on that routing:
 
 - A sink of one unit (1 uA) gave 11.35 %. The sink sets how fast CSOUT falls
   at the trip, and the trip moved up by 20 uA.
-- A tail of three units (3 uA) gave 11.175 %, kept. The fourth place is drawn
-  as a dummy beside the sink. A dummy at the first place failed met1.3b,
-  because its shorting met1 is wider than 3 um and came 0.25 um from the ring
-  tie's pad.
+- A tail of three units (3 uA), with the fourth place drawn as a dummy beside
+  the sink, gave 11.175 % and a quiet current of 13.66 uA (1f9ea4e). A dummy
+  at the first place failed met1.3b, because its shorting met1 is wider than
+  3 um and came 0.25 um from the ring tie's pad.
 
 Hand-edited copies of the extracted netlist (outside sign-off, 0.6 V only)
 showed that finer steps do not help: a 3.5 uA tail gave 11.27 %, a 1.5 uA sink
 11.24 %, and a 3 uA tail with a 2.5 or 3 uA sink 11.19 and 11.18 %.
 
-The kept design draws 13.66 uA at tt (quiet and budget benches on 1f9ea4e),
-with the release at 11.175 % at ss_hot and 11.14 % at ss_cold. The trip
-bench's 5 ns step puts FLAG's edges on a grid of about 5 uA of load, or
-0.12 % of release, so the kept release sits within one step of the old
-11.165 %. Under mismatch and a lower master bias the release has less room
-than before (Design review, Review of the lower-current bias).
+The trip bench's 5 ns step puts FLAG's edges on a grid of about 5 uA of load,
+or 0.12 % of release, and every figure above moved in such steps. Run at a
+0.2 ns step, the trip bench gave 11.19 % for the design before these changes
+(ad61d0f) and 11.31 % for the three-unit tail, so that cut loses 0.12 points
+of release margin at ss_hot, which the aim did not allow. The release bench
+now reads both edges at 0.2 ns on the trip bench's ramps, and the project's
+row ``release_fine`` holds its figure.
+
+The kept design has the lower master bias, the SNS route and the four-unit
+tail. It draws 14.66 uA at tt (quiet and budget benches), and its release
+reads 11.22 % at ss_hot and 0.6 V dropout at the fine step, 0.03 points above
+the design before, and 11.13 % at ss_cold (``signoff sim`` of ``release`` at
+the five corners on the commit that keeps it). The aim of 14 uA is missed by
+0.66 uA after three attempts (the bias lines, the sink, the tail), and the
+release at ss_hot is the row that binds. The next step would take charge off
+SNS inside the mirror, where 22 fF sits in the finger cascodes themselves,
+for example with multi-finger cascodes that share their drains.
 
 Start-up after a short power-down pulse
 ---------------------------------------

@@ -119,6 +119,8 @@ def test_release_single_fall(tmp_path):
 
     assert figures["falls"] == 1
     assert figures["release_ma"] == pytest.approx(3.6, abs=0.05)
+    assert figures["trip_ma"] == pytest.approx(4.0, abs=0.01)
+    assert figures["release_pct"] == pytest.approx(10.0, abs=0.3)
 
 
 def test_release_chatter_counted(tmp_path):
