@@ -621,6 +621,61 @@ chatter; and the trip at ss_hot against the master bias (about 0.9 % per
 bias stacks' own mismatch, and the layout of the bias and power-down blocks,
 which are not drawn yet.
 
-The SNS route and the three-unit comparator tail that followed were not part
-of this review. They were checked by the core's own configuration (DRC in
-both decks and LVS) and by the rows at every corner on 1f9ea4e.
+Review of the SNS route and the comparator tail
+-----------------------------------------------
+
+The SNS route in the drawn mirror and the three-unit comparator tail
+(1f9ea4e) were read by another reviewer with no part in them, who extracted
+the old and new layouts, ran the trip bench at a finer step, the comparator
+alone for its offset and delay, and 30 mismatch samples at ss_hot and
+ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The release row could not resolve the change. At the trip bench's 5 ns
+       step FLAG's edges fall on a 0.12 % grid, with up to 0.3 % of step noise
+       on single samples. At 0.5 ns the release at ss_hot and 0.6 V dropout
+       was 11.31 % with three tail units, not 11.175 %, and the fourth unit
+       was worth 0.11 %.
+     - moderate
+     - The release bench reads both edges at 0.2 ns on the trip bench's ramps.
+       At that step the three-unit tail lost 0.12 points against the design
+       before it, so the comparator keeps four units.
+     - Project row ``release_fine`` at every corner and both dropouts.
+   * - 2
+     - The met3 SNS lines lie just below the macro's planned met4 and met5
+       straps. With a met4 plane over the whole core SNS rose from 57.6 to
+       78.6 fF (70.9 to 78.5 fF for the old met1 route), and 21 fF more on SNS
+       moved the release at ss_hot from 11.31 to 11.59 %.
+     - moderate
+     - A met4 keep-out over the mirror's SNS lines in the drawn macro, or
+       straps along the cascode channels only.
+     - ``macro_sns_keepout`` in ``signoff/pending`` until the macro is drawn.
+   * - 3
+     - With three tail units the comparator's comments no longer held (2 uA a
+       side in the pair, a tail figure below the bench's resolution).
+     - minor
+     - The tail is back at four units, and its comment gives the three-unit
+       figure at the fine step.
+     - Reading.
+
+Checked and found sound in the same review, by runs: the coupling of every
+switching net onto SNS in both extractions (finger 13's gate and drain,
+NCAS, IIN, FLAG, CTRL and OUT, none larger after the change); BN's
+capacitance and its coupling to the tail node; the dummy, which extracts as
+one device with every terminal on VSS; the core configuration (DRC, LVS,
+extraction and its planted fault); the comparator's systematic offset and
+headroom at ss_cold and ff_hot with three and four tail units; its delay on a
+10 mV step; 30 mismatch samples at ss_hot and ss_cold (worst release 11.58
+and 11.60 % with three units); and no chatter at the release at a 0.2 ns
+step at four corners. Reasoned only: finger 13's kick on SNS at the release
+(about 6 mV, decaying in 12 ns). Not checked: mismatch at 0.2 V dropout, the
+other benches, and any real strap geometry.

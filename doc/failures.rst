@@ -459,7 +459,7 @@ The kept design has the lower master bias, the SNS route and the four-unit
 tail. It draws 14.66 uA at tt (quiet and budget benches), and its release
 reads 11.22 % at ss_hot and 0.6 V dropout at the fine step, 0.03 points above
 the design before, and 11.13 % at ss_cold (``signoff sim`` of ``release`` at
-the five corners on the commit that keeps it). The aim of 14 uA is missed by
+the five corners on 38d99d4). The aim of 14 uA is missed by
 0.66 uA after three attempts (the bias lines, the sink, the tail), and the
 release at ss_hot is the row that binds. The next step would take charge off
 SNS inside the mirror, where 22 fF sits in the finger cascodes themselves,

@@ -2,7 +2,7 @@
 
 NOWEL is an overcurrent detector hard macro for the 1.8 V PMOS low-dropout
 regulators of a SKY130 power-management chip. It flags a 5 mA load to within
-+-35 % untrimmed over corners, mismatch and -40 to 125 C, draws about 14 uA
++-35 % untrimmed over corners, mismatch and -40 to 125 C, draws about 15 uA
 while on and only leakage in power-down, and is blanked after wake-up by a
 small SystemVerilog sequencer.
 
@@ -145,19 +145,22 @@ missed at both.
 The `budget` bench repeats the quiet bench's hold (load at 95 % of the trip,
 tt) with a 0 V source in each block's PVIN and OUT connections and in IBIAS,
 and checks that the blocks add up to the VSS current. From `signoff sim
-signoff/nowel.toml quiet budget --corner tt` on commit `1f9ea4e`:
+signoff/nowel.toml quiet budget --corner tt` on commit `acb874b`:
 
 | Block | Current | Of which |
 |---|---|---|
-| nowel_core (sense slice, mirror, comparator) | 9.91 uA | comparator tail 3.01 uA, common-source sink 2.09 uA, I_REF and the rest 4.81 uA |
+| nowel_core (sense slice, mirror, comparator) | 10.91 uA | comparator tail 4.01 uA, common-source sink 2.09 uA, I_REF and the rest 4.81 uA |
 | nowel_vi (V/I converter) | 2.39 uA | ladder 0.96 uA, fold copy 0.96 uA, OTA tail 0.47 uA |
 | nowel_bias (bias lines) | 1.11 uA | BP leg 0.5 uA, NCAS leg 0.47 uA, PCAS leg 0.12 uA |
 | IBIAS (master bias) | 0.25 uA | |
 | nowel_pd (power-down switches) | 0.01 uA | |
-| Sum | 13.67 uA | VSS current 13.67 uA |
+| Sum | 14.66 uA | VSS current 14.66 uA |
 
 The split inside nowel_vi and nowel_bias is by design (their legs are not
 measured one by one); the core's tail and sink are read by the bench.
+The project aims at about 14 uA. The comparator's current binds, because its
+lag sets the release at ss_hot (Design failures, Supply current toward
+14 uA), so the aim stays in `signoff/pending`.
 
 Pending rows and parts, with their reasons, are listed in `signoff/pending`,
 which CI prints after every run.
