@@ -576,8 +576,9 @@ around the trip.
        the rails by up to 0.27 V for a few ns, and the power-down current is
        unchanged.
      - Project row ``startup_pulse`` (30 ns pulse 20 ns and 10 us after a
-       release, every corner): 1.36 to 3.25 us on c1762cb, 5.23 us at
-       ss_hot with the L 4 inverters.
+       release, every corner): 1.61 to 3.37 us in the CI run of 4a9b1f6,
+       5.23 us at ss_hot with the L 4 inverters (1f9ea4e with the bench
+       added).
    * - 2
      - The release follows the master bias three times as much as before,
        because the 0.25 uA lines recover slowly after the comparator

@@ -77,56 +77,55 @@ The figures below hold for this host. The benches model it in `bench/env.inc`.
 
 ## Results
 
-Every row of the specification and of the project's own configuration. The
-extracted column comes from the CI run of commit `0131d53` on a clean clone
-(`.ci/run` with an empty HOME, 2026-12-24, 16 min), with `nowel_core`
-extracted by Magic in all 402 bench runs of `signoff/nowel.toml` that
-simulate cells (the three sequencer runs simulate none) and the other blocks
-schematic. No circuit has changed since the CI run of `9ed244a`, and both
-gave the same figures. The schematic column comes from `signoff sim
-signoff/nowel.toml ... --schematic` on commit `75336a9`, with the same
-circuits and the core simulated from its SPICE netlist. The model column
-comes from the `model` bench of the same CI run (the Trip-current model
-document gives its terms, spreads and noise estimate). "Worst" is the worst
-figure over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both
-dropouts, with 30 mismatch samples where the row asks for them. For the
-mismatch rows the model column gives its trip with the 3 sigma that it
-predicts from the terms' spreads.
+Every row of the specification and of the project's own configuration, from
+the CI run of commit `4a9b1f6` on a clean clone (`.ci/run` with an empty HOME
+and `shared/` beside it, 2026-12-24: 22 min on 8 cores, 120.5 core-minutes
+summed over the 615 simulator and tool runs of the three configurations, the
+planted faults included). `nowel_core` was extracted by Magic in all 422
+bench runs of `signoff/nowel.toml` that simulate cells (the three sequencer
+runs simulate none) and the other blocks were schematic. The model columns
+come from the `model` bench of the same run (Trip-current model). "Worst" is
+the worst figure over the five corners (tt, ss_hot, ss_cold, ff_cold,
+ff_hot) and both dropouts, with 30 mismatch samples where the row asks for
+them. Where a row has two dropouts the tt column gives the worse of the two,
+and for the mismatch rows it gives mean - 3 sigma to mean + 3 sigma; the
+model gives its trip with the 3 sigma that it predicts from the terms'
+spreads. The schematic of the core was last simulated row by row on commit
+`75336a9`, before the temperature term and the lower bias, and is not
+repeated here.
 
-| Row | Limit | Schematic, tt | Schematic, worst | Extracted core, tt | Extracted core, worst | Model, tt | Model, worst | Status |
-|---|---|---|---|---|---|---|---|---|
-| trip_tt: trip current at tt | 3.25 to 6.75 mA | 4.81 mA | (tt only) | 4.84 mA | (tt only) | 4.83 mA | (tt only) | met |
-| trip: trip current, every corner and dropout | 3.25 to 6.75 mA | 4.81 mA | 4.13 (ss_hot) to 5.62 mA (ff_cold) | 4.84 mA | 4.15 (ss_hot) to 5.64 mA (ff_cold) | 4.83 mA | 4.15 (ss_hot) to 5.63 mA (ff_cold) | met |
-| trip_mismatch: mean and 3 sigma of 30 samples | 3.25 to 6.75 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA (ff_cold) | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | 4.46 to 5.21 mA | 3.87 (ss_hot) to 6.15 mA (ff_cold) | met |
-| release: release below the trip | 3 to 12 % | 9.2 % | 9.8 % (ss_hot, 0.6 V) | 10.2 % | 11.2 % (ss_hot, 0.6 V) | | | met |
-| release_falls (project): FLAG falls at the release, 0.2 ns step | at most 1 | 1 | 1 | 1 | 1 | | | met |
-| stability: V/I loop phase margin | at least 55 deg | 78 deg | 76 deg (ff_hot) | 79 deg | 76 deg (ff_hot) | | | met |
-| quiet: supply current, load at 95 % of the trip | at most 20 uA | 16.7 uA | (tt only) | 16.7 uA | (tt only) | | | met |
-| powerdown: current in power-down | at most 1 uA | 0.006 uA | 0.023 uA (ff_hot) | 0.006 uA | 0.024 uA (ff_hot) | | | met |
-| startup: I_REF settled to 1 % | at most 7 us | 2.9 us | 3.4 us (ss_hot) | 3.1 us | 3.6 us (ss_hot) | | | met |
-| wake_time: FLAG_VALID after PD release | at most 10 us | 8.84 us | 8.96 us (ff_hot) | 8.81 us | 9.00 us (ss_hot) | | | met |
-| wake_correct: wrong FLAG samples while valid (load 0.5, 0.96, 1.5 of trip) | 0 | 0 | 0 | 0 | 0 | | | met |
-| short: FLAG after a 1 ohm short, from no load and 2.5 mA | at most 1 us | 0.18 us | 0.21 us (ss_cold, no load) | 0.22 us | 0.22 us (ss_cold, no load) | | | met |
-| short_host (project): the same with 25 uA of host drive | at most 1 us | 0.21 us | 0.77 us (ss_cold, no load) | 0.34 us | 0.80 us (ss_cold, no load) | | | met |
-| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | | | 3.74 (ff_rc_high_hot) to 6.52 mA (ss_rc_low_cold) | | | met |
-| core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | | | 5070 to 5075 | 5070 to 5086 (ss_hot) | | | met |
-| model_agreement: model against the extracted core | at most 3 % | | | | | 0.07 % | 0.11 % (ff_hot) | met |
-| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
-| trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.58 to 5.08 mA | 3.95 (ss_hot) to 5.97 mA | 4.56 to 5.20 mA | 3.95 (ss_hot) to 6.13 mA (ff_cold) | 4.46 to 5.21 mA | 3.87 (ss_hot) to 6.15 mA (ff_cold) | missed, stretch |
-| ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN, worst of four phases | at most 4 % | 0.42 % | 0.49 % (ss_cold) | 0.41 % | 0.44 % (ss_cold) | | | met, stretch |
+| Row | Limit | tt | Worst | Model, tt | Model, worst | Status |
+|---|---|---|---|---|---|---|
+| trip_tt: trip current at tt | 3.25 to 6.75 mA | 4.88 mA | (tt only) | 4.88 mA | (tt only) | met |
+| trip: trip current, every corner and dropout | 3.25 to 6.75 mA | 4.88 mA | 4.38 (ss_hot) to 5.51 mA (ff_hot) | 4.88 mA | 4.37 (ss_hot) to 5.50 mA (ff_hot) | met |
+| trip_mismatch: mean and 3 sigma of 30 samples | 3.25 to 6.75 mA | 4.50 to 5.20 mA | 3.97 (ss_cold) to 5.88 mA (ff_cold) | 4.48 to 5.27 mA | 3.95 (ss_cold) to 5.98 mA (ff_cold) | met |
+| release: release below the trip | 3 to 12 % | 10.2 % | 11.1 % (ss_hot, 0.6 V) | | | met |
+| release_fine (project): the same, both edges at a 0.2 ns step | 3 to 12 % | 10.2 % | 11.2 % (ss_hot, 0.6 V) | | | met |
+| release_falls (project): FLAG falls at the release, 0.2 ns step | at most 1 | 1 | 1 | | | met |
+| stability: V/I loop phase margin | at least 55 deg | 99 deg | 82 deg (ff_hot) | | | met |
+| quiet: supply current, load at 95 % of the trip | at most 20 uA | 14.7 uA | (tt only) | | | met |
+| powerdown: current in power-down | at most 1 uA | 0.0075 uA | 0.024 uA (ff_hot) | | | met |
+| startup: I_REF settled to 1 % after 100 us of power-down | at most 7 us | 2.97 us | 3.07 us (ss_cold) | | | met |
+| startup_pulse (project): the same after a 30 ns power-down pulse | at most 7 us | 2.95 us | 3.37 us (ss_hot) | | | met |
+| wake_time: FLAG_VALID after PD release | at most 10 us | 8.77 us | 8.78 us (ss_hot) | | | met |
+| wake_correct: wrong FLAG samples while valid (load 0.5, 0.96, 1.5 of trip) | 0 | 0 | 0 | | | met |
+| short: FLAG after a 1 ohm short, from no load and 2.5 mA | at most 1 us | 0.22 us | 0.22 us (ss_cold, no load) | | | met |
+| short_host (project): the same with 25 uA of host drive | at most 1 us | 0.34 us | 0.79 us (ss_cold, no load) | | | met |
+| trip_drift (project): trip at tt from -40 to 125 C against 27 C | -2 to 2 % | | -1.23 % (125 C) to 0.00 % | | | met |
+| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | 3.87 (ff_rc_high_hot) to 6.26 mA (ss_rc_low_cold) | | | met |
+| core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | 5070 | 5067 (ff_cold) to 5081 (ss_hot) | | | met |
+| model_agreement: model against the extracted core | at most 3 % | | | 0.14 % | 0.37 % (ss_cold) | met |
+| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
+| trip_spread (stretch): within +-20 % with 3 sigma | 4.0 to 6.0 mA | 4.50 to 5.20 mA | 3.97 (ss_cold) to 5.88 mA (ff_cold) | 4.48 to 5.27 mA | 3.95 (ss_cold) to 5.98 mA (ff_cold) | missed, stretch |
+| ripple (stretch): trip shift under 100 mV pk-pk, 100 kHz on PV_IN, worst of four phases | at most 4 % | 0.21 % | 0.54 % (ff_hot) | | | met, stretch |
 
-The trip_mismatch_crossing and core_ratio figures come from the same CI run as
-the extracted column. Where a row has two dropouts, the tt columns give the worse
-of the two; for the mismatch rows they give mean - 3 sigma to mean + 3 sigma.
-
-The same CI run gives the ladder voltage against VREF (loop bench) as -0.02
-to +0.68 mV, and the host loop's phase margin as 66 degrees or more at every
-corner. The core's own configuration (`signoff/nowel_core.toml`) passes DRC in
-both decks and LVS, and holds the core's current ratio (OUT current at the
-trip over the mirror input current) to 5070 to 5086 against a band of 4750 to
-5250 around the nominal 5000. The band takes the core's own error terms at
-their nominal values (sense-to-pass error, mirror ratio, comparator offset
-and the trip lag on the 1 mA/us ramp), with room for the layout's parasitics.
+The core's own configuration (`signoff/nowel_core.toml`) passes DRC in both
+decks and LVS in the same run. The loop bench gives the ladder's offset above
+VREF as 125 mV (ss_cold), 126 mV (ff_cold), 152 mV (tt), 180 mV (ss_hot) and
+182 mV (ff_hot), and the host loop's phase margin as 66 degrees or more at
+every corner. The core_ratio band takes the core's own error terms at their
+nominal values (sense-to-pass error, mirror ratio, comparator offset and the
+trip lag on the 1 mA/us ramp), with room for the layout's parasitics.
 
 Outside CI, `make mc` runs the trip bench with 200 mismatch samples at the
 two binding corners on the extracted core. On commit `75336a9` (`make mc
@@ -194,9 +193,9 @@ which CI prints after every run.
   from 11.27 to 11.48 % (trip bench on 713b462, outside sign-off). No row
   holds an IBIAS tolerance yet (`signoff/pending`).
 - A power-down pulse as short as 30 ns is a full power-down: the wake-up kick
-  lines reset within it. Start-up after such a pulse took 1.36 to 3.25 us
-  over the corners, against 2.40 to 2.98 us after a long power-down
-  (`startup_pulse` and `startup` on c1762cb).
+  lines reset within it. Start-up after such a pulse took 1.61 to 3.37 us
+  over the corners, against 2.53 to 3.07 us after a long power-down
+  (`startup_pulse` and `startup` in the CI run of `4a9b1f6`).
 - Outside the dropout range the trip moves. With OUT 10 mV below PVIN it was
   5.68 mA at tt, 17 % above the figure at 0.2 V.
 
@@ -228,7 +227,9 @@ rather than from the RTL, and the testbench compares flag_valid with it after
 every clock edge and every input change. The `failures` figure is the number
 of mismatches plus the number of coverage bins that the run never reached
 (valid rises, clears while counting, clears while valid, clears after 16 or
-more valid clocks, pulses shorter than 50 ns, changes near an edge).
+more valid clocks, pulses shorter than 50 ns, changes near an edge, and five
+bins of the stopped clock: stops while counting and while valid, releases and
+clears while stopped, and stops of 18 clocks or more after a release).
 
 The reset test (`bench/seq/nowel_seq_reset_tb.sv`) starts nine copies of the
 sequencer with every input and flop unknown. Each copy is reset by rst_n
@@ -263,29 +264,27 @@ slack of the counter's reset pins was 0.095 ns before the repair.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| seq_bench: testbench failures | 0 | 0 in 50,809 checks | met |
+| seq_bench: testbench failures | 0 | 0 in 49,676 checks | met |
 | seq_reset: unknown outputs after reset | 0 | 0 in 9 cases | met |
-| seq_setup_slack: worst setup slack, 5 % derate | at least 0 ns | 396.94 ns (slow; fast 398.77 ns) | met |
-| seq_hold_slack: worst hold slack, 5 % derate | at least 0 ns | 0.145 ns (fast; slow 0.600 ns) | met |
+| seq_setup_slack: worst setup slack, 5 % derate | at least 0 ns | 396.94 ns | met |
+| seq_hold_slack: worst hold slack, 5 % derate | at least 0 ns | 0.145 ns | met |
 | seq_routing: DRC and antenna violations after routing | 0 | 0 | met |
 
-The figures come from `signoff sim signoff/nowel.toml seq_bench seq_reset
-seq_flow` on commit `5e5022d`, which printed each row as met. The flow took
-about 60 s of the 67 s run on two cores. The same figures, each row passed,
-came from `signoff run signoff/nowel.toml --only spec` with each of the five
-rows selected alone.
+The figures come from the CI run of commit `4a9b1f6` (Results). On commit
+`5e5022d` the slack of the slow corner bound the setup (fast 398.77 ns) and
+the fast corner the hold (slow 0.600 ns), with the same worst figures.
 
 The planted fault `tests/faults/seq_blank_one_clock_short.patch` makes the
-counter stop one count early, so the blank is one clock short. `signoff run
-signoff/nowel.toml --only faults -j 2` on commit `5e5022d` caught it through
-seq_bench with 673 failures, with the clean copy passing. That run took 56
-min, most of it the clean copy's analog rows on one core.
+counter stop one count early, so the blank is one clock short. The CI run of
+commit `4a9b1f6` caught it through seq_bench with 632 failures in 49,676
+checks, with the clean copy passing.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make trip` | trip bench at tt, both dropouts; prints the trip current |
+| `make python-packages` | installs the Python packages of `requirements.txt`, which the layout, the tests and the plots need; the targets that need them run it first |
 | `make test` | pytest on the project's Python, then `signoff run` on each configuration in `signoff/`, the extracted-core check, and the pending list |
 | `make gds` | the core's layout, `build/gds/nowel_core.gds` |
 | `make mc` | trip bench with 200 mismatch samples at ff_cold and ss_cold, outside CI |
@@ -297,6 +296,9 @@ min, most of it the clean copy's analog rows on one core.
 | `make seq-lint` | Verilator lint of the sequencer |
 | `make seq-flow` | stock OpenROAD flow of the sequencer, in `build/seq_flow`; prints slack and violations |
 | `make delay` | delay tables of the L 0.5 inverter and the comparator's stages at the five corners, in `build/delay/` |
+| `signoff sim signoff/nowel.toml budget --corner tt` | supply current by block at the quiet bench's hold |
+| `signoff sim signoff/nowel.toml pvin_drop --corner tt --at r_pvin=0.1` | trip shift with a resistance in the pass array's source |
+| `signoff sim signoff/nowel.toml drift --corner tt --at temp=-40,125` | trip against its 27 C value at other temperatures |
 
 `make test` is the test command that CI runs (`.ci/run`).
 
@@ -309,12 +311,12 @@ Kind `models` does not check which blocks were simulated extracted, so
 if one that simulates cells took `nowel_core` from its schematic (the
 sequencer's benches run in Icarus and OpenROAD and simulate no cells). The sign-off table marks every
 row "met on the schematic" while any block is schematic; that is listed in
-`signoff/pending`. A whole `.ci/run` of commit `0131d53` on a clean clone,
-with an empty HOME and `shared/` beside it, took 16 min on 8 cores, with the
-model, the sequencer's flow and four planted faults in the run. Every
-configuration gave SIGNOFF PASS there, but the extracted-core check then
-counted the three sequencer runs, which simulate no cells, as schematic runs
-and failed `make test`. The check now counts such runs apart.
+`signoff/pending`. A whole `.ci/run` of commit `4a9b1f6` on a clean clone,
+with an empty HOME and `shared/` beside it, took 22 min on 8 cores, with the
+model, the sequencer's flow and four planted faults in the run, and gave
+SIGNOFF PASS for every configuration. `make test` ends with
+`tools/run_time.py`, which sums each run's time from its log in the run
+folders: 120.5 core-minutes there, so a 2-core machine needs about an hour.
 
 ## Files
 
@@ -326,7 +328,7 @@ and failed `make test`. The check now counts such runs apart.
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
 | `flow/` | the sequencer's OpenROAD flow configuration, SDC and slack query |
 | `model/` | the trip-current model of errors and noise, run as the `model` bench |
-| `tools/` | gm/ID and delay sweeps, the extracted-core check, the layout plot, the datasheet plots, and the sequencer's Icarus and flow scripts |
+| `tools/` | gm/ID and delay sweeps, the supply-current budget, the PVIN drop bench, the extracted-core check, the run-time sum, the layout plot, the datasheet plots, and the sequencer's Icarus and flow scripts |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `tests/` | pytest for the tools, the model and the bench measurements (stand-in macros in `tests/cases/`), and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review, the design failures met so far, the crossing runs and the trip-current model |
