@@ -15,13 +15,28 @@ corner.
 Equations
 ---------
 
-The V/I converter forces VREF across the ladder, and its fold mirror hands the
-ladder current on to the NMOS mirror:
+The V/I converter holds the top of the ladder at VREF plus its OTA's offset,
+and its fold mirror hands the ladder current on to the NMOS mirror:
 
 .. math::
 
-   I_{IN} = k_{fold} \, \frac{V_{REF} + V_{os,VI}}{R(T)}, \qquad
+   I_{IN} = k_{fold} \, \frac{V_{REF} + V_{os,VI}(T)}{R(T)}, \qquad
    I_{REF} = M \, I_{IN}
+
+The offset is deliberate. The OTA's NMOS load is 5:1, so its input pair runs
+at unequal currents and settles with fb about 152 mV above VREF at tt. Both
+the offset and the ladder rise with temperature, so their ratio, and with it
+I_IN, stays nearly flat from -40 to 125 C. Taken against its value at 27 C,
+with k_fold held constant, the ladder current drifts by
+
+.. math::
+
+   \frac{I_{IN}(T)}{I_{IN}(27\,^{\circ}C)} =
+   \frac{V_{REF} + V_{os,VI}(T)}{V_{REF} + V_{os,VI}(27\,^{\circ}C)} \,
+   \frac{R(27\,^{\circ}C)}{R(T)}
+
+and the model prints this drift at -40 and 125 C. The trip itself uses
+V_os,VI and R at the corner's own temperature.
 
 The sense unit carries exactly I_REF when SNS equals OUT, and the pass units
 then carry N times as much, with N = 1000 by geometry. Two more terms move the
@@ -78,18 +93,23 @@ which interpolates every crossing itself.
      - R(T) at the corner and at -40, 27 and 125 C
    * - ``vi``
      - The top level's V/I converter, master bias and power-down switches,
-       fed by the bench's VREF (0.5 V through 1 kohm) and master bias, with a
-       0 V source between fb and the ladder. IOUT goes through a 0 V source
-       into the 13 units of the mirror input as one diode.
+       fed by the bench's VREF (0.5 V through 1 kohm) and 0.25 uA master
+       bias, with a 0 V source between fb and the ladder. IOUT goes through a
+       0 V source into the 13 units of the mirror input as one diode.
      - I_IN, V_os,VI = V_fb - VREF, k_fold = I_IN / I_ladder, and the V/I
        converter's own ladder V_fb / I_ladder
+   * - ``ptat``
+     - The ``vi`` deck's circuit in a DC sweep of temperature from -40 to
+       125 C on the corner's models.
+     - V_os,VI at -40, 27 and 125 C, and with R(T) from the ``ladder`` deck
+       the drift of I_IN
    * - ``hold_0p2``, ``hold_0p6``
      - Core bench with CTRL at PV_IN through 1 kohm (pass and sense units
        off), OUT at PV_IN - dropout through 1 ohm, and SNS held through
        1 kohm and a 0 V source. SNS is swept 20 mV either side of OUT in 2 mV
        steps, then 2 mV either side of the comparator's switch in 0.2 mV
        steps.
-     - M = I_REF / I_IN,core where SNS equals OUT; V_os,C as SNS - OUT where
+     - M = I_REF / I_IN,core where SNS equals OUT. V_os,C as SNS - OUT where
        FLAG_RAW crosses PV_IN / 2
    * - ``ratio_0p2``, ``ratio_0p6``
      - Core bench with IIN tied to VSS through 1 kohm, so that the mirror
@@ -101,7 +121,7 @@ which interpolates every crossing itself.
      - Core bench with the load at N M I_IN,core, its own balance, and SNS
        driven through 1 kohm and a 0 V source. SNS is swept 10 mV either side
        of OUT in 2 mV steps, then an AC run at 10 kHz at PV_IN - dropout.
-     - G = dI / dV at SNS = OUT; C_SNS = Im(Y) / omega
+     - G = dI / dV at SNS = OUT, and C_SNS = Im(Y) / omega
    * - ``comparator_0p2``, ``comparator_0p6``
      - The hold deck's circuit with SNS driven through 100 ohm. SNS is held
        30 mV below the switch until 1 us (FLAG_VALID rises at 0.5 us), then
@@ -124,21 +144,22 @@ if the two differ by more than 2 %, if C_SNS is not positive, or if the lag is
 not positive.
 
 C_SNS is read at 10 kHz, far below the node's own corner G / (2 pi C_SNS) of
-3.5 to 7 MHz. There Y = G + j omega C_SNS holds, and Im(Y) / omega is the
+3.8 to 7.9 MHz. There Y = G + j omega C_SNS holds, and Im(Y) / omega is the
 charge that a slow ramp has to move. It is read well below 1.6 MHz as well,
 where the host loop's zero reaches SNS through the sense unit's gate.
 
-One model run is 15 ngspice runs and took 48 to 52 s of ngspice time
-on one thread at each corner.
+One model run is 16 ngspice runs. In CI 4a9b1f6 they took 58 to 68 s of
+ngspice time on one thread at each corner.
 
 Error budget by corner
 ----------------------
 
-From ``signoff sim signoff/nowel.toml model --corner tt,ss_hot --samples 0
--j 2``, then ``--corner ss_cold,ff_cold,ff_hot`` the same way, on commit
-``c1554a1``, with ``nowel_core`` extracted.
+Every figure below, unless its paragraph names another run, comes from the
+``model`` bench of CI 4a9b1f6, the CI run of commit ``4a9b1f6`` on a clean
+clone (``.ci/run`` with an empty HOME), with ``nowel_core`` extracted and the
+other blocks schematic. The model printed them at each of the five corners.
 
-.. list-table:: Ladder, V/I converter, mirror and sense ratio
+.. list-table:: Ladder, V/I converter, mirror and sense ratio (CI 4a9b1f6)
    :header-rows: 1
 
    * - Corner
@@ -151,59 +172,95 @@ From ``signoff sim signoff/nowel.toml model --corner tt,ss_hot --samples 0
      - M (0.2 / 0.6 V)
      - N (0.2 / 0.6 V)
    * - tt
-     - 525.5 kohm
-     - 510.5 / 525.5 / 557.5 kohm
-     - 0.29 mV
+     - 678.0 kohm
+     - 658.9 / 678.0 / 719.2 kohm
+     - 151.5 mV
      - 1.0001
-     - 0.952 uA
+     - 0.961 uA
      - 1.000 uA
      - 5.005 / 5.003
      - 1000.0 / 1000.0
    * - ss_hot
-     - 614.7 kohm
-     - 562.8 / 579.3 / 614.7 kohm
-     - 0.43 mV
+     - 792.3 kohm
+     - 725.8 / 746.9 / 792.3 kohm
+     - 180.4 mV
      - 1.0004
-     - 0.814 uA
+     - 0.859 uA
      - 1.000 uA
      - 5.003 / 5.002
      - 1000.9 / 1000.9
    * - ss_cold
-     - 562.8 kohm
-     - 562.8 / 579.3 / 614.7 kohm
-     - -0.02 mV
+     - 725.8 kohm
+     - 725.8 / 746.9 / 792.3 kohm
+     - 125.1 mV
      - 1.0000
-     - 0.888 uA
+     - 0.861 uA
      - 0.998 uA
      - 5.005 / 5.002
      - 1000.0 / 1000.0
    * - ff_cold
-     - 450.2 kohm
-     - 450.2 / 463.3 / 491.6 kohm
-     - 0.23 mV
+     - 581.2 kohm
+     - 581.2 / 598.1 / 634.4 kohm
+     - 126.4 mV
      - 1.0002
-     - 1.111 uA
+     - 1.078 uA
      - 1.001 uA
      - 5.010 / 5.006
      - 1000.0 / 1000.0
    * - ff_hot
-     - 491.6 kohm
-     - 450.2 / 463.3 / 491.6 kohm
-     - 0.68 mV
+     - 634.4 kohm
+     - 581.2 / 598.1 / 634.4 kohm
+     - 182.0 mV
      - 1.0032
-     - 1.022 uA
+     - 1.078 uA
      - 1.003 uA
      - 5.006 / 5.004
      - 1000.8 / 1000.8
 
-The ladder rises by 436 ppm/K from -40 to 27 C and by 622 ppm/K from 27 to
+The ladder rises by 433 ppm/K from -40 to 27 C and by 620 ppm/K from 27 to
 125 C at every corner, since both of its poly resistors have positive
 temperature coefficients in these models. The V/I converter's own ladder
 matches the ladder deck to 4e-7 at every corner. I_IN,core is the bench's
 current into the held core, which sets M and the operating points of the core
-decks.
+decks. The loop bench of the same CI run reads the same V/I offsets, 151.5 mV
+at tt, 180.4 mV at ss_hot, 125.1 mV at ss_cold, 126.4 mV at ff_cold and
+182.0 mV at ff_hot.
 
-.. list-table:: Sense node and comparator
+The ``ptat`` deck gives the offset over temperature. The two ss corners run
+on the same models and supply, and so do the two ff corners, so each pair
+printed the same figures.
+
+.. list-table:: V/I offset over temperature and the drift of I_IN (CI 4a9b1f6)
+   :header-rows: 1
+
+   * - Models
+     - V_os,VI at -40 / 27 / 125 C
+     - Rise below / above 27 C
+     - I_IN at -40 / 125 C against 27 C
+   * - tt
+     - 125.8 / 151.5 / 181.0 mV
+     - 384 / 300 uV/K
+     - -1.16 / -1.47 %
+   * - ss (ss_hot, ss_cold)
+     - 125.1 / 151.3 / 180.4 mV
+     - 391 / 297 uV/K
+     - -1.23 / -1.52 %
+   * - ff (ff_cold, ff_hot)
+     - 126.4 / 152.2 / 182.0 mV
+     - 384 / 305 uV/K
+     - -1.16 / -1.41 %
+
+Against VREF + V_os,VI (652 mV at tt), the offset rises by about 590 ppm/K
+below 27 C and 460 ppm/K above, while the ladder rises by 433 and 620 ppm/K.
+The ladder current therefore peaks near 27 C and falls by 1.2 to 1.5 % at
+either end. What is left is curvature, and the MOS corner moves it little.
+The drift bench of the same CI run agrees at tt. The trip there fell by
+1.16 % (0.2 V) and 1.23 % (0.6 V) at -40 C, 0.31 % at 0 C, 0.41 % at 85 C
+and 1.23 % at 125 C. The model's drift covers I_IN alone, with k_fold, M, N
+and the lag held at their 27 C values. It matches the drift bench to 0.07
+points at -40 C and reads 0.24 points lower at 125 C.
+
+.. list-table:: Sense node and comparator (CI 4a9b1f6)
    :header-rows: 1
 
    * - Corner
@@ -218,84 +275,84 @@ decks.
      - 0.2 V
      - 5.41 uS
      - 0.185 mV/uA
-     - 8.8 mV
-     - 143 fF
-     - 26.4 ns
+     - 8.9 mV
+     - 129 fF
+     - 23.9 ns
      - 31.0 ns
    * - tt
      - 0.6 V
      - 4.23 uS
      - 0.236 mV/uA
-     - 11.3 mV
-     - 143 fF
-     - 33.7 ns
+     - 11.4 mV
+     - 129 fF
+     - 30.6 ns
      - 32.6 ns
    * - ss_hot
      - 0.2 V
      - 5.00 uS
      - 0.200 mV/uA
-     - 8.1 mV
-     - 150 fF
-     - 29.9 ns
+     - 8.6 mV
+     - 137 fF
+     - 27.3 ns
      - 32.5 ns
    * - ss_hot
      - 0.6 V
      - 3.33 uS
      - 0.300 mV/uA
-     - 12.2 mV
-     - 152 fF
-     - 45.6 ns
+     - 12.9 mV
+     - 139 fF
+     - 41.6 ns
      - 33.9 ns
    * - ss_cold
      - 0.2 V
      - 4.91 uS
      - 0.204 mV/uA
-     - 9.0 mV
-     - 149 fF
-     - 30.4 ns
+     - 8.8 mV
+     - 136 fF
+     - 27.7 ns
      - 28.2 ns
    * - ss_cold
      - 0.6 V
      - 3.32 uS
      - 0.302 mV/uA
-     - 13.4 mV
-     - 152 fF
-     - 45.8 ns
+     - 13.0 mV
+     - 139 fF
+     - 41.8 ns
      - 30.4 ns
    * - ff_cold
      - 0.2 V
      - 6.17 uS
      - 0.162 mV/uA
-     - 9.0 mV
-     - 138 fF
-     - 22.4 ns
+     - 8.8 mV
+     - 125 fF
+     - 20.3 ns
      - 28.7 ns
    * - ff_cold
      - 0.6 V
      - 5.27 uS
      - 0.190 mV/uA
-     - 10.6 mV
-     - 138 fF
-     - 26.2 ns
+     - 10.2 mV
+     - 125 fF
+     - 23.7 ns
      - 31.0 ns
    * - ff_hot
      - 0.2 V
      - 6.08 uS
      - 0.164 mV/uA
-     - 8.4 mV
-     - 143 fF
-     - 23.5 ns
+     - 8.9 mV
+     - 130 fF
+     - 21.3 ns
      - 33.2 ns
    * - ff_hot
      - 0.6 V
      - 4.68 uS
      - 0.213 mV/uA
-     - 10.9 mV
-     - 142 fF
-     - 30.3 ns
+     - 11.5 mV
+     - 129 fF
+     - 27.5 ns
      - 32.0 ns
 
-.. list-table:: The trip, term by term (mA, offset and lag terms in uA)
+.. list-table:: The trip, term by term, CI 4a9b1f6 (mA, offset and lag terms in uA)
    :header-rows: 1
 
    * - Corner
@@ -308,99 +365,103 @@ decks.
      - Error
    * - tt
      - 0.2 V
-     - 4.766
+     - 4.811
      - 9.1 (1.69 mV)
-     - 57.3 (57 ns)
-     - 4.833
-     - 4.835
-     - -0.05 %
+     - 54.9 (55 ns)
+     - 4.875
+     - 4.880
+     - -0.11 %
    * - tt
      - 0.6 V
-     - 4.764
+     - 4.809
      - 6.3 (1.49 mV)
-     - 66.3 (66 ns)
-     - 4.837
-     - 4.840
-     - -0.07 %
+     - 63.2 (63 ns)
+     - 4.878
+     - 4.885
+     - -0.14 %
    * - ss_hot
      - 0.2 V
-     - 4.079
+     - 4.302
      - 8.5 (1.69 mV)
-     - 62.4 (62 ns)
-     - 4.150
-     - 4.150
-     - -0.01 %
+     - 59.8 (60 ns)
+     - 4.370
+     - 4.375
+     - -0.11 %
    * - ss_hot
      - 0.6 V
-     - 4.078
+     - 4.301
      - 4.9 (1.47 mV)
-     - 79.5 (79 ns)
-     - 4.162
-     - 4.160
-     - +0.05 %
+     - 75.5 (75 ns)
+     - 4.381
+     - 4.392
+     - -0.25 %
    * - ss_cold
      - 0.2 V
-     - 4.446
+     - 4.311
      - 6.4 (1.30 mV)
-     - 58.6 (59 ns)
-     - 4.511
-     - 4.515
-     - -0.09 %
+     - 55.9 (56 ns)
+     - 4.373
+     - 4.380
+     - -0.17 %
    * - ss_cold
      - 0.6 V
-     - 4.444
+     - 4.309
      - 3.1 (0.93 mV)
-     - 76.2 (76 ns)
-     - 4.523
-     - 4.525
-     - -0.04 %
+     - 72.2 (72 ns)
+     - 4.384
+     - 4.400
+     - -0.37 %
    * - ff_cold
      - 0.2 V
-     - 5.568
+     - 5.401
      - 11.1 (1.79 mV)
-     - 51.1 (51 ns)
-     - 5.630
-     - 5.635
+     - 49.0 (49 ns)
+     - 5.461
+     - 5.465
      - -0.08 %
    * - ff_cold
      - 0.6 V
-     - 5.564
+     - 5.396
      - 7.9 (1.49 mV)
-     - 57.2 (57 ns)
-     - 5.629
-     - 5.635
-     - -0.11 %
+     - 54.7 (55 ns)
+     - 5.459
+     - 5.465
+     - -0.12 %
    * - ff_hot
      - 0.2 V
-     - 5.120
+     - 5.403
      - 42.9 (7.05 mV)
-     - 56.7 (57 ns)
-     - 5.219
-     - 5.225
-     - -0.11 %
+     - 54.5 (55 ns)
+     - 5.500
+     - 5.505
+     - -0.09 %
    * - ff_hot
      - 0.6 V
-     - 5.117
+     - 5.401
      - 31.5 (6.73 mV)
-     - 62.3 (62 ns)
-     - 5.211
-     - 5.215
-     - -0.07 %
+     - 59.5 (60 ns)
+     - 5.492
+     - 5.495
+     - -0.06 %
 
-``model_agreement`` is met at every corner. The worse dropout gives 0.07 % at
-tt, 0.05 % at ss_hot, 0.09 % at ss_cold, 0.11 % at ff_cold and 0.11 % at
-ff_hot. The ladder sets almost all of the spread between corners, from
-4.08 mA at ss_hot to 5.57 mA at ff_cold before the offset and lag. The lag
-adds 0.9 to 1.9 % and is longest at ss_hot and 0.6 V, where G is lowest. The
-offset adds at most 0.2 %, but 0.8 % at ff_hot, where the comparator's
-common-source stage still conducts with D2 near PV_IN and the offset grows to
-7 mV.
+``model_agreement`` is met at every corner. The worse dropout gives 0.14 % at
+tt, 0.25 % at ss_hot, 0.37 % at ss_cold, 0.12 % at ff_cold and 0.09 % at
+ff_hot. The ladder and the MOS corner set almost all of the spread between
+corners, from 4.30 mA at ss to 5.40 mA at ff before the offset and lag. The
+V/I offset's temperature term brings each pair of corners together, with
+ss_hot and ss_cold 0.2 % apart in N M I_IN, and ff_cold and ff_hot 0.1 % or
+less.
+The lag adds 0.9 to 1.7 % and is longest at the ss corners and 0.6 V, where G
+is lowest. The offset adds at most 0.2 %, but 0.8 % at ff_hot, where the
+comparator's common-source stage still conducts with D2 near PV_IN and the
+offset grows to 7 mV.
 
 Every term comes from a circuit that differs from the trip bench, and the
 residue shows where. The core decks run at the bench's 1.0 uA rather than
-the 0.81 to 1.11 uA of the whole circuit, take BN and NCAS from bench diodes,
-and hold SNS through a source. The model reads between 0.11 % low and
-0.05 % high.
+the 0.86 to 1.08 uA of the whole circuit, take BN and NCAS from bench diodes,
+and hold SNS through a source. The model reads low everywhere, by 0.06 to
+0.37 %. The residue is largest at the ss corners, whose 0.86 uA is farthest
+from the core decks' 1.0 uA, and at 0.6 V.
 
 Mismatch spread
 ---------------
@@ -427,7 +488,7 @@ of each part that sets the trip's spread, at the bias the other decks found:
    * - Mirror unit, W 2 L 8
      - 100
      - the held core's mirror gate and finger drain (``hold_0p2``)
-     - sigma_u; the ratio of 65 output units to 13 input units gives
+     - sigma_u. The ratio of 65 output units to 13 input units gives
        sigma_M = sigma_u (1/13 + 1/65)^(1/2)
    * - Sense unit, W 16 L 1
      - 100 at each dropout
@@ -450,67 +511,61 @@ through S:
 
 The common-source stage's offset, which the first stage divides by its gain
 (32 to 56, but 9 at ff_hot), the cascodes and the bias lines are left out.
-The transistors' figures come from the trip bench with mismatch samples, each
-run named in its row.
+The transistors' sigma comes from the 30 mismatch samples of the trip row in
+the same CI run, at the same corners and dropouts.
 
-.. list-table::
+.. list-table:: Spreads by corner (CI 4a9b1f6)
    :header-rows: 1
 
    * - Corner
      - sigma_VI
      - sigma_M
      - sigma_sense (0.2 / 0.6 V)
-     - sigma_os,C
+     - sigma_os,C (0.2 / 0.6 V)
      - Model sigma (0.2 / 0.6 V)
-     - Transistors' sigma (0.2 / 0.6 V)
+     - Transistors' sigma, 30 samples (0.2 / 0.6 V)
    * - tt
-     - 1.12 %
-     - 0.58 %
-     - 2.16 / 2.26 %
-     - 6.8 / 6.2 mV
-     - 0.125 / 0.126 mA
-     - 0.107 / 0.108 mA, 30 samples (a)
+     - 1.09 %
+     - 0.60 %
+     - 2.10 / 2.36 %
+     - 6.7 / 6.5 mV
+     - 0.123 / 0.131 mA
+     - 0.116 / 0.114 mA
    * - ss_hot
-     - 1.07 %
-     - 0.46 %
-     - 1.77 / 1.85 %
-     - 6.9 / 6.4 mV
-     - 0.093 / 0.092 mA
-     - 0.092 / 0.090 mA, 200 samples (b)
+     - 1.02 %
+     - 0.48 %
+     - 1.72 / 1.94 %
+     - 6.9 / 6.6 mV
+     - 0.095 / 0.099 mA
+     - 0.089 / 0.087 mA
    * - ss_cold
-     - 1.47 %
-     - 0.68 %
-     - 2.63 / 2.74 %
-     - 7.0 / 6.5 mV
-     - 0.141 / 0.143 mA
-     - 0.121 / 0.122 mA, 30 samples (c)
+     - 1.43 %
+     - 0.71 %
+     - 2.56 / 2.87 %
+     - 6.9 / 6.7 mV
+     - 0.134 / 0.143 mA
+     - 0.126 / 0.123 mA
    * - ff_cold
-     - 1.15 %
-     - 0.69 %
-     - 2.64 / 2.75 %
-     - 6.5 / 5.9 mV
-     - 0.170 / 0.173 mA
-     - 0.165 / 0.165 mA, 200 samples (b)
+     - 1.14 %
+     - 0.72 %
+     - 2.57 / 2.88 %
+     - 6.5 / 6.2 mV
+     - 0.162 / 0.175 mA
+     - 0.150 / 0.149 mA
    * - ff_hot
-     - 0.88 %
-     - 0.46 %
-     - 1.78 / 1.86 %
-     - 6.3 / 5.7 mV
-     - 0.111 / 0.111 mA
-     - 0.097 / 0.096 mA, 30 samples (c)
+     - 0.85 %
+     - 0.48 %
+     - 1.73 / 1.95 %
+     - 6.3 / 6.0 mV
+     - 0.114 / 0.121 mA
+     - 0.110 / 0.106 mA
 
-(a) ``signoff sim signoff/nowel.toml trip --corner tt`` on commit ``ae76762``,
-whose circuits are those of ``c1554a1``. (b) ``make mc JOBS=6`` on commit
-``75336a9``, both dropouts together. (c) ``signoff sim
-signoff/nowel.toml trip --corner ss_cold,ff_hot --samples 30 -j 2`` on commit
-``f7a3e1b``.
-
-The sense unit is the largest term everywhere. Against the 200-sample
-figures the model reads 1 to 2 % high at ss_hot and 3 to 5 % high at ff_cold
-(0.173 against 0.165 mA at 0.6 V), and it reads 14 to 17 % above the
-30-sample ones. A sigma from 30 samples carries about 13 % of error of its
-own, and one from 100 copies about 7 %, so the model reads slightly high at
-most.
+The ladder's own sigma is 0.15 % at every corner. The sense unit is the
+largest term everywhere. At 0.2 V the model reads 3 to 8 % above the
+samples' sigma. At 0.6 V its sense term grows (2.36 against 2.10 % at tt)
+while the samples' sigma falls slightly, and it reads 14 to 17 % high. A
+sigma from 30 samples carries about 13 % of error of its own, and one from
+100 copies about 7 %, so the model reads slightly high at most.
 
 Noise estimate
 --------------
@@ -538,7 +593,7 @@ checks that the kit's poly resistors make noise: a res_high_po segment fed
 1 uA has 1.00 times the noise density of a plain resistor of the same value at
 1 MHz at every corner, and the model stops if that falls below 0.9.
 
-.. list-table:: Threshold noise referred to the load, uA rms, from the runs above
+.. list-table:: Threshold noise referred to the load, uA rms (CI 4a9b1f6)
    :header-rows: 1
 
    * - Corner
@@ -546,93 +601,110 @@ checks that the kit's poly resistors make noise: a res_high_po segment fed
      - 0.6 V
      - Largest shares at 0.2 V
    * - tt
-     - 8.9
-     - 5.5
-     - mirror 7.1, sense unit 3.6
+     - 17.4
+     - 12.4
+     - mirror 13.9, rest of the V/I converter 7.6, sense unit 5.6
    * - ss_hot
-     - 6.4
-     - 5.4
-     - mirror 5.0, sense unit 2.7
+     - 21.5
+     - 22.3
+     - mirror 16.4, rest of the V/I converter 11.6, sense unit 5.7
    * - ss_cold
-     - 6.3
-     - 3.8
-     - mirror 5.0, sense unit 2.6
+     - 7.7
+     - 4.2
+     - mirror 6.1, rest of the V/I converter 3.3, sense unit 2.8
    * - ff_cold
-     - 5.3
-     - 4.6
-     - mirror 4.2, sense unit 2.2
+     - 6.3
+     - 5.2
+     - mirror 4.9, sense unit 2.5, rest of the V/I converter 2.4
    * - ff_hot
-     - 8.4
-     - 8.1
-     - mirror 6.4, sense unit 3.4
+     - 8.8
+     - 8.6
+     - mirror 6.6, sense unit 3.5, comparator 3.2
 
-The worst, 8.9 uA at tt and 0.2 V, is 0.2 % of the trip, against a 3-sigma
-mismatch spread of about 8 %. The mirror's channel noise is the largest part
-everywhere.
+The worst, 22.3 uA at ss_hot and 0.6 V, is 0.5 % of the trip, against a
+3-sigma mismatch spread of 6.8 % there by the model. The mirror is the
+largest part everywhere. The rest of the V/I converter, whose OTA runs on
+0.47 uA, comes second at tt and at the ss corners.
 
-Note that the estimate is only good to a factor of about three. The noise
-decks of the tt and ss_hot runs above, run again in ngspice with the load
-moved by up to 4 uA either side of the static trip, gave 4.9 to 14.3 uA at tt and 0.2 V, 6.5 to
-15.5 uA at ss_hot and 0.2 V, and 5.4 to 15.3 uA at ss_hot and 0.6 V, while
-the stage gain moved by less than 15 %. So it is the band of the noise at
-D2, not the gain that refers it, that moves so fast near the trip. We have not
-traced which stage does it. Even the highest of these figures is below 0.4 %
-of the trip.
+Note that the estimate is only good to a factor of about four. We ran the
+noise decks of the tt and ss_hot model runs of CI 4a9b1f6 again in ngspice,
+outside sign-off and on one thread, with the load moved by 2 and 4 uA either
+side of the static trip. They gave 7.6 to 17.4 uA at tt and 0.2 V, 5.3 to
+23.5 uA at tt and 0.6 V, 8.4 to 21.5 uA at ss_hot and 0.2 V, and 8.3 to
+22.3 uA at ss_hot and 0.6 V, while the stage gain moved by 16 % or less.
+So it is the band of the noise at D2, not the gain that refers it, that moves
+so fast near the trip. We have not traced which stage does it. Even the
+highest of these figures is about 0.5 % of the trip.
 
 Planted fault
 -------------
 
-``tests/faults/ladder_segments_short.patch`` draws the ten res_high_po ladder
-segments at L 41.3 instead of L 51.3. It is a ``[[fault]]`` of
-``signoff/nowel.toml`` that the locked row ``trip`` must catch. We applied it
-to a copy of commit ``c1554a1`` and ran the model there with ``signoff sim
-signoff/nowel.toml model --corner tt --samples 0``.
+``tests/faults/ladder_segments_short.patch`` draws the thirteen res_high_po
+ladder segments at L 31.3 instead of L 51.3. It is a ``[[fault]]`` of
+``signoff/nowel.toml`` that the locked row ``trip`` must catch, and CI
+4a9b1f6 caught it. The patched copy ran the trip row alone, on the extracted
+core, and failed it at every corner:
 
-.. list-table::
+.. list-table:: Trip bench with the fault (CI 4a9b1f6)
    :header-rows: 1
 
-   * - Figure at tt, 0.2 V
-     - Clean
-     - Fault
-     - Change
-   * - Ladder deck, R at the corner
-     - 525.5 kohm
-     - 426.0 kohm
-     - -18.9 %
-   * - V/I converter's own ladder
-     - 525.5 kohm
-     - 426.0 kohm
-     - -18.9 %
-   * - V_os,VI
-     - 0.29 mV
-     - 0.23 mV
-     - -0.06 mV
-   * - I_IN
-     - 0.952 uA
-     - 1.174 uA
-     - +23.3 %
-   * - k_fold, M, N
-     - 1.0001, 5.005, 1000.0
-     - 1.0001, 5.005, 1000.0
-     - below 0.002 %
-   * - V_os,C / S, r t_lag
-     - 9.1 uA, 57.3 uA
-     - 9.1 uA, 57.3 uA
-     - below 0.002 %
-   * - Model trip
-     - 4.833 mA
-     - 5.945 mA
-     - +23.0 %
-   * - Transistors' trip
-     - 4.835 mA
-     - 5.950 mA
-     - +23.1 %
+   * - Corner
+     - Clean, 0.2 / 0.6 V
+     - Fault, 0.2 / 0.6 V
+   * - tt
+     - 4.880 / 4.885 mA
+     - no trip up to 7.5 mA
+   * - ss_hot
+     - 4.375 / 4.392 mA
+     - 7.025 / 7.050 mA
+   * - ss_cold
+     - 4.380 / 4.400 mA
+     - 7.035 / 7.060 mA
+   * - ff_cold
+     - 5.465 / 5.465 mA
+     - no trip up to 7.5 mA
+   * - ff_hot
+     - 5.505 / 5.495 mA
+     - no trip up to 7.5 mA
 
-Only the ladder and the terms built on it move: R, I_IN and with them I_REF
-and the balance, the V/I converter's offset (the follower now carries 1.17 uA,
-which moves the OTA's output), the V/I and ladder spreads, and the noise
-estimate, which is taken at the new trip. M, N, G, C_SNS, V_os,C and
-t_comp stay within 0.002 %, and the model follows the fault to 0.08 %. On a
-patched copy of commit ``f7a3e1b`` the trip bench gave 6.94 mA at ff_cold at
-both dropouts, past the 6.75 mA of the row, and 5.10 to 6.42 mA at the other
-corners, so the row fails at ff_cold alone.
+The trip bench's load ramp stops at 7.5 mA, so at tt and the ff corners FLAG
+never rose and those six runs gave no value. At the ss corners the trip
+passed the row's 6.75 mA.
+
+CI runs neither the model nor its block decks on the fault. We ran the
+``ladder`` and ``vi`` decks of the CI 4a9b1f6 model runs again in ngspice
+with the segments at L 31.3, outside sign-off, to see which terms move:
+
+.. list-table:: Ladder and V/I converter with the fault, own runs of the CI 4a9b1f6 decks
+   :header-rows: 1
+
+   * - Corner
+     - R, clean / fault
+     - I_IN, clean / fault
+     - V_os,VI, clean / fault
+   * - tt
+     - 678.0 / 419.3 kohm
+     - 0.961 / 1.554 uA
+     - 151.5 / 151.3 mV
+   * - ss_hot
+     - 792.3 / 489.9 kohm
+     - 0.859 / 1.389 uA
+     - 180.4 / 180.1 mV
+   * - ss_cold
+     - 725.8 / 449.1 kohm
+     - 0.861 / 1.392 uA
+     - 125.1 / 124.9 mV
+   * - ff_cold
+     - 581.2 / 359.5 kohm
+     - 1.078 / 1.743 uA
+     - 126.4 / 126.2 mV
+   * - ff_hot
+     - 634.4 / 392.2 kohm
+     - 1.078 / 1.744 uA
+     - 182.0 / 181.7 mV
+
+The clean reruns repeat the CI figures. The ladder falls by 38.1 to 38.2 %
+and I_IN rises by 61.6 to 61.7 % at every corner, while the V/I converter's
+offset moves by 0.3 mV at most and k_fold by 0.03 % at most. At ss_hot and
+ss_cold the trip rose by 60.5 to 60.6 %, a little less than I_IN, as it
+should if the offset and lag terms stay where they were.
