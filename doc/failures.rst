@@ -332,6 +332,18 @@ from 0.44 % to 1.14 % at ss_cold (limit 4 %). The quiet current fell from
 
 The row stays printed as missed, with the figures above.
 
+On the design as it now stands (with the lower master bias and the SNS route
+of Supply current toward 14 uA), the CI run of 4a9b1f6 gives the 30-sample
+ends as 3.97 mA at ss_cold and 5.88 mA at ff_cold, with ss_hot inside the
+band at 4.08 mA. ``make mc JOBS=8`` on the same commit (200 samples, 12 min,
+98 core-minutes) gives a trip sigma of 0.145 mA (3.3 %) at ss_cold and
+0.17 mA (3.1 %) at ff_cold, and ends of 3.94 mA (ss_cold, 0.2 V) and 5.97 mA
+(ff_cold, 0.2 V). The ends are 1.516 apart against the band's 1.5, so no
+ladder value centres them. The corners alone give 5.465 / 4.380 = 1.248 and
+the 3 sigma is 9.9 % at ss_cold and 9.3 % at ff_cold. With these corners the
+3 sigma would have to fall to about 9.2 % at both, and with this 3 sigma the
+corners' ratio would have to fall to about 1.236.
+
 Model agreed by construction
 ----------------------------
 

@@ -128,16 +128,18 @@ nominal values (sense-to-pass error, mirror ratio, comparator offset and the
 trip lag on the 1 mA/us ramp), with room for the layout's parasitics.
 
 Outside CI, `make mc` runs the trip bench with 200 mismatch samples at the
-two binding corners on the extracted core. On commit `75336a9` (`make mc
-JOBS=6`, 15 min) it gave:
+two binding corners on the extracted core. On commit `4a9b1f6` (`make mc
+JOBS=8`, 12 min, 98 core-minutes) it gave:
 
 | Corner | Trip sigma | Samples, both dropouts | Mean and 3 sigma | Release over the samples |
 |---|---|---|---|---|
-| ff_cold | 0.165 mA (2.9 %) | 5.27 to 6.27 mA | up to 6.16 mA | 8.9 to 9.8 % |
-| ss_hot | 0.092 mA (2.2 %) | 3.95 to 4.52 mA | down to 3.89 mA | 10.1 to 11.5 % |
+| ff_cold | 0.17 mA (3.1 %) | 5.04 to 5.86 mA | 4.95 to 5.97 mA | 9.1 to 10.0 % |
+| ss_cold | 0.145 mA (3.3 %) | 4.01 to 4.75 mA | 3.94 to 4.83 mA | 9.8 to 11.6 % |
 
-Both ends stay inside 3.25 to 6.75 mA; the stretch band of 4.0 to 6.0 mA is
-missed at both.
+Both ends stay inside 3.25 to 6.75 mA. The stretch band of 4.0 to 6.0 mA is
+met at ff_cold and missed at ss_cold, and the two ends are 1.516 apart
+against the band's 1.5 (Design failures, Trip spread within +-20 % (stretch)
+out of reach).
 
 ### Supply current by block
 
