@@ -115,7 +115,8 @@ crossings:
 
 # Datasheet plots in doc/, from their own runs on the extracted core, outside CI.
 # The histogram reads a finished make mc from MC. The ramp-rate run feeds a table of
-# the datasheet, read from its spec/values.csv.
+# the datasheet, read from the trip of each run that it prints (its bench has no row,
+# so its spec/values.csv stays empty).
 PLOTS := $(BUILD)/plots
 MC    ?= $(BUILD)/mc
 
