@@ -864,9 +864,11 @@ outside the operating range and are not guaranteed.
 
 The trip spreads further at the crossings of the specification's ranges that
 the five corners do not cover. With slow transistors, low resistors and
--40 C the mean + 3 sigma of 30 samples reached 6.26 mA, and with fast
-transistors, high resistors and 125 C the mean - 3 sigma fell to 3.87 mA,
-both inside 3.25 to 6.75 mA (crossing configuration, CI 4a9b1f6, and Corner
+-40 C the mean + 3 sigma of 30 samples reached 6.26 mA (crossing
+configuration, CI 4a9b1f6). With fast transistors and high resistors the
+mean - 3 sigma fell to 3.87 mA at 125 C in the same run, and to 3.73 mA at
+-40 C in ``make crossings JOBS=8`` on commit bbf959f, which added that
+crossing to the configuration. All are inside 3.25 to 6.75 mA (Corner
 crossings, Results).
 
 Plots

@@ -680,3 +680,49 @@ and 11.60 % with three units); and no chatter at the release at a 0.2 ns
 step at four corners. Reasoned only: finger 13's kick on SNS at the release
 (about 6 mV, decaying in 12 ns). Not checked: mismatch at 0.2 V dropout, the
 other benches, and any real strap geometry.
+
+Review of the corner crossings after the temperature term
+---------------------------------------------------------
+
+The crossing runs (Corner crossings) were last made on ``75336a9``, before
+the V/I converter's temperature term and the 0.25 uA master bias. They were
+repeated on ``bbf959f`` with ``make crossings JOBS=8``, and the crossing row
+of CI was read against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The CI row ``trip_mismatch_crossing`` and the crossing configuration
+       ran the trip's mismatch at the fast MOS, high resistor crossing only at
+       125 C, where its nominal trip had been lowest. With the temperature
+       term the trip there is 4.12 mA at -40 C and 4.15 mA at 125 C, and
+       mismatch spreads it wider cold (sigma 0.119 against 0.086 mA). The
+       mean - 3 sigma is 3.73 mA cold against 3.87 mA hot, so the row did not
+       read the lowest crossing. The figure is inside 3.25 mA, so no design
+       change follows.
+     - moderate
+     - Both configurations run the row at ff_rc_high_cold as well.
+     - Project row ``trip_mismatch_crossing`` at ss_rc_low_cold,
+       ff_rc_high_hot and ff_rc_high_cold, both dropouts.
+   * - 2
+     - The crossing document still gave the figures of ``75336a9``, among them
+       a ladder offset of -0.1 to +0.8 mV, which the temperature term
+       replaced by 120 to 189 mV on purpose.
+     - minor
+     - The document gives the run on ``bbf959f``.
+     - Reading.
+
+Checked in the same run and found sound: every crossing's trip (4.12 to
+5.84 mA), release (9.45 to 10.85 %), single FLAG fall, V/I phase margin
+(80.4 degrees or more), host loop margin (66.3 degrees or more),
+power-down current (0.024 uA at most) and start-up (3.33 us at most). The
+high end of the mismatch spread stays at ss_rc_low_cold (6.26 mA), since
+its hot twin ss_rc_low_hot has a nominal trip up to 0.2 % lower; ss_rc_low_hot
+was not run with mismatch. Not checked: the other benches at the crossings.

@@ -112,7 +112,7 @@ repeated here.
 | short: FLAG after a 1 ohm short, from no load and 2.5 mA | at most 1 us | 0.22 us | 0.22 us (ss_cold, no load) | | | met |
 | short_host (project): the same with 25 uA of host drive | at most 1 us | 0.34 us | 0.79 us (ss_cold, no load) | | | met |
 | trip_drift (project): trip at tt from -40 to 125 C against 27 C | -2 to 2 % | | -1.23 % (125 C) to 0.00 % | | | met |
-| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot | 3.25 to 6.75 mA | | 3.87 (ff_rc_high_hot) to 6.26 mA (ss_rc_low_cold) | | | met |
+| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot, and since commit `bbf959f` at ff_rc_high_cold | 3.25 to 6.75 mA | | 3.87 (ff_rc_high_hot) to 6.26 mA (ss_rc_low_cold); ff_rc_high_cold, added after this run: 3.73 mA in `make crossings` on `bbf959f` | | | met |
 | core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | 5070 | 5067 (ff_cold) to 5081 (ss_hot) | | | met |
 | model_agreement: model against the extracted core | at most 3 % | | | 0.14 % | 0.37 % (ss_cold) | met |
 | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
