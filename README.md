@@ -81,7 +81,10 @@ Every row of the specification and of the project's own configuration, from
 the CI run of commit `4a9b1f6` on a clean clone (`.ci/run` with an empty HOME
 and `shared/` beside it, 2026-12-24: 22 min on 8 cores, 120.5 core-minutes
 summed over the 615 simulator and tool runs of the three configurations, the
-planted faults included). `nowel_core` was extracted by Magic in all 422
+planted faults included). The CI run of commit `95cd260`, whose circuits are
+the same and whose crossing row also runs ff_rc_high_cold, gave the same
+figure in every row of `signoff/nowel.toml` (16 min on 8 cores, 93.5
+core-minutes over 675 runs, with no other run of the project beside it). `nowel_core` was extracted by Magic in all 422
 bench runs of `signoff/nowel.toml` that simulate cells (the three sequencer
 runs simulate none) and the other blocks were schematic. The model columns
 come from the `model` bench of the same run (Trip-current model). "Worst" is
@@ -112,7 +115,7 @@ repeated here.
 | short: FLAG after a 1 ohm short, from no load and 2.5 mA | at most 1 us | 0.22 us | 0.22 us (ss_cold, no load) | | | met |
 | short_host (project): the same with 25 uA of host drive | at most 1 us | 0.34 us | 0.79 us (ss_cold, no load) | | | met |
 | trip_drift (project): trip at tt from -40 to 125 C against 27 C | -2 to 2 % | | -1.23 % (125 C) to 0.00 % | | | met |
-| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot, and since commit `bbf959f` at ff_rc_high_cold | 3.25 to 6.75 mA | | 3.87 (ff_rc_high_hot) to 6.26 mA (ss_rc_low_cold); ff_rc_high_cold, added after this run: 3.73 mA in `make crossings` on `bbf959f` | | | met |
+| trip_mismatch_crossing (project): 30 samples at ss_rc_low_cold and ff_rc_high_hot, and since commit `bbf959f` at ff_rc_high_cold | 3.25 to 6.75 mA | | 3.87 (ff_rc_high_hot) to 6.26 mA (ss_rc_low_cold); ff_rc_high_cold, added after this run: 3.73 mA in the CI run of `95cd260` | | | met |
 | core_ratio (core configuration): OUT current at the trip over the mirror input | 4750 to 5250 | 5070 | 5067 (ff_cold) to 5081 (ss_hot) | | | met |
 | model_agreement: model against the extracted core | at most 3 % | | | 0.14 % | 0.37 % (ss_cold) | met |
 | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_routing: the sequencer | | | | | | met, see [Wake-up sequencer](#wake-up-sequencer) |
@@ -319,6 +322,7 @@ model, the sequencer's flow and four planted faults in the run, and gave
 SIGNOFF PASS for every configuration. `make test` ends with
 `tools/run_time.py`, which sums each run's time from its log in the run
 folders: 120.5 core-minutes there, so a 2-core machine needs about an hour.
+The CI run of `95cd260` took 16 min and 93.5 core-minutes over 675 runs.
 
 ## Files
 
