@@ -40,7 +40,7 @@ class Run(NamedTuple):
 def simulate(folder, deck, macro="nowel_stub.spice", cell="nowel", bench=None, root=None, **stub):
     for name in ("bench", "cir"):
         (folder / name).mkdir()
-    for name in ("env.inc", "seq_cosim.inc", "short.inc"):
+    for name in ("env.inc", "seq_cosim.inc", "short.inc", "iref_replica.inc"):
         shutil.copy(BENCH / name, folder / "bench" / name)
     shutil.copy(CASES / macro, folder / "cir" / f"{cell}.spice")
 
