@@ -18,8 +18,8 @@ xdut pvin 0 ctrl out vref ibias pd flag_valid flag nowel
 
 * V/I loop probes. The loop runs through two nets only, the OTA output (fgate)
 * and the ladder top (xdut.xvi.fb). A test current into each in turn gives the
-* two forward ratios, whose product is minus the loop gain, so nothing has to be
-* inserted in the macro.
+* two forward ratios, whose product stands in for the loop gain where each stage
+* is unilateral, so nothing has to be inserted in the macro.
 Ifgate 0 xdut.fgate dc 0 ac 1
 Ifb 0 xdut.xvi.fb dc 0 ac 0
 

@@ -102,7 +102,10 @@ Pins
        rises after PD is released, and FLAG stays masked.
    * - FLAG
      - output
-     - Overload, active high. It is FLAG_RAW and FLAG_VALID.
+     - Overload, active high. It is FLAG_RAW and FLAG_VALID. Every figure
+       holds with 10 fF on FLAG. FLAG also switches finger 13 of the mirror,
+       so it must drive one gate placed beside the macro. A heavier load,
+       such as a long route, made FLAG toggle after the release at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +116,11 @@ Pins
      - Use
    * - clk
      - input
-     - 2 MHz clock. The integrator must keep it running while the detector
-       is in use. flag_valid counts clock edges only, so with the clock
-       stopped it stays low after pd falls and an overload is never
-       flagged.
+     - 2 MHz, and above 1.8 MHz, because FLAG_VALID can take 18 clock
+       periods after PD falls and the wake-up limit is 10 us. The integrator
+       must keep it running while the detector is in use. flag_valid counts
+       clock edges only, so with the clock stopped it stays low after pd
+       falls and an overload is never flagged.
    * - rst_n
      - input
      - Chip power-on reset, asynchronous, active low.
@@ -166,7 +170,7 @@ Operating conditions
      -
      - uA
    * - Sequencer clock
-     -
+     - > 1.8
      - 2
      -
      - MHz
@@ -354,7 +358,7 @@ names the run that made it.
    * - V/I loop phase margin
      -
      - 82 (ff_hot)
-     - 99
+     -
      -
      - deg
      - at least 55
@@ -810,6 +814,8 @@ VSS..PVIN, and hold OUT at PVIN minus the dropout.
      - 1 kohm.
    * - Clock
      - 2 MHz with 2 ns edges.
+   * - FLAG load
+     - 10 fF, one gate beside the macro.
 
 Behaviour notes
 ---------------

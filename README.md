@@ -64,7 +64,7 @@ cross to the input pair side by side. The plot is made by
 | IBIAS | input | 0.25 uA master bias, sunk. The trip moves about 0.08 %, and the release at ss_hot about 0.02 points of its %, for each % of IBIAS error (see Behaviour notes) |
 | PD | input | power-down, active high |
 | FLAG_VALID | input | from the sequencer (`rtl/nowel_seq.sv`), 16 clocks of 2 MHz after the synchronised release of PD. The sequencer's clock must run: without it FLAG_VALID never rises and FLAG stays masked |
-| FLAG | output | overload: FLAG_RAW and FLAG_VALID |
+| FLAG | output | overload: FLAG_RAW and FLAG_VALID. Every figure holds with 10 fF on FLAG. FLAG also switches finger 13 of the mirror, so it must drive one gate placed beside the macro. A heavier load, such as a long route, made FLAG toggle after the release at ff_cold. |
 
 The figures below hold for this host. The benches model it in `bench/env.inc`.
 
@@ -73,7 +73,8 @@ The figures below hold for this host. The benches model it in `bench/env.inc`.
 | Error amplifier drive into CTRL | at least 25 uA, rail to rail. The short row from no load waits for the host to pull CTRL down: 0.80 us at 25 uA and 1.00 us at 20 uA at ss_cold (limit 1 us) |
 | Output capacitor | 1 nF with 100 ohm in series; the host loop keeps 66 degrees or more at 0.5, 5 and 7.5 mA |
 | VREF source resistance | 1 kohm |
-| Clock | 2 MHz with 2 ns edges |
+| Clock | 2 MHz, and above 1.8 MHz, because FLAG_VALID can take 18 clock periods after PD falls and the wake-up limit is 10 us. Edges of 2 ns |
+| FLAG load | 10 fF, one gate beside the macro |
 
 ## Results
 
@@ -105,7 +106,7 @@ repeated here.
 | release: release below the trip | 3 to 12 % | 10.2 % | 11.1 % (ss_hot, 0.6 V) | | | met |
 | release_fine (project): the same, both edges at a 0.2 ns step | 3 to 12 % | 10.2 % | 11.2 % (ss_hot, 0.6 V) | | | met |
 | release_falls (project): FLAG falls at the release, 0.2 ns step | at most 1 | 1 | 1 | | | met |
-| stability: V/I loop phase margin | at least 55 deg | 99 deg | 82 deg (ff_hot) | | | met |
+| stability: V/I loop phase margin | at least 55 deg | | 82 deg (ff_hot) | | | met |
 | quiet: supply current, load at 95 % of the trip | at most 20 uA | 14.7 uA | (tt only) | | | met |
 | powerdown: current in power-down | at most 1 uA | 0.0075 uA | 0.024 uA (ff_hot) | | | met |
 | startup: I_REF settled to 1 % after 100 us of power-down | at most 7 us | 2.97 us | 3.07 us (ss_cold) | | | met |
